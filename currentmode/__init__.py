@@ -1,0 +1,1 @@
+"""Current-mode primitives for IHP SG13G2"""

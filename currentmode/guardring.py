@@ -1,0 +1,163 @@
+"""Guard ring check"""
+
+# Usage: python3 -m currentmode.guardring CELL.gds [MORE.gds ...]
+#    or: klayout -zz -r currentmode/guardring.py -rd gds="CELL.gds MORE.gds"
+#
+# Each GDS passes when every NMOS gate lies in the hole of one closed
+# ptap ring and every PMOS gate lies in the hole of one closed ntap ring.
+# The command exits 0 only when every file passes.
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# IHP SG13G2 layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+# Array kinds
+KINDS = (
+    ("NMOS", "ptap"),
+    ("PMOS", "ntap"),
+)
+
+
+class CheckFailure(Exception):
+    """A reason the layout fails the check"""
+
+
+def read_top_cell(path):
+    """Return the layout and the top cell of a GDS file"""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckFailure(f"no such file {path}")
+
+    # Read the file
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckFailure(f"cannot read {path}: {error}") from error
+
+    # Pick the top cell
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckFailure(f"{path} holds no top cell")
+    if len(tops) == 1:
+        return layout, tops[0]
+    named = [cell for cell in tops if cell.name == path.stem]
+    if len(named) == 1:
+        return layout, named[0]
+    names = ", ".join(cell.name for cell in tops)
+    raise CheckFailure(f"{path} holds several top cells ({names}) and none is named {path.stem}")
+
+
+def flat_region(layout, cell, layer):
+    """Return the merged shapes of one layer, flattened"""
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == layer:
+            region = db.Region(cell.begin_shapes_rec(index))
+            region.merge()
+            return region
+    return db.Region()
+
+
+def derived_regions(layout, cell):
+    """Return the gates and taps of each kind"""
+    activ = flat_region(layout, cell, ACTIV)
+    gatpoly = flat_region(layout, cell, GATPOLY)
+    psd = flat_region(layout, cell, PSD)
+    nwell = flat_region(layout, cell, NWELL)
+
+    # Split gates by well
+    gates = activ & gatpoly
+    gates_by_kind = {
+        "NMOS": gates - nwell,
+        "PMOS": gates & nwell,
+    }
+
+    # Derive tap areas
+    taps_by_kind = {
+        "ptap": (activ & psd) - nwell,
+        "ntap": ((activ & nwell) - psd) - gatpoly,
+    }
+    return gates_by_kind, taps_by_kind
+
+
+def ring_holes(polygon):
+    """Return the holes of one merged polygon as a region"""
+    hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    return hull - db.Region(polygon)
+
+
+def check_kind(gate_kind, tap_kind, gates, taps):
+    """Check that one ring of the tap kind holds every gate of the gate kind"""
+    gate_count = gates.count()
+    print(f"  {gate_kind} gates: {gate_count}")
+    if gate_count == 0:
+        return
+
+    # Find tap polygons with a hole
+    rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
+    print(f"  {tap_kind} polygons: {taps.count()}, closed rings: {len(rings)}")
+    if not taps.count():
+        raise CheckFailure(f"{gate_count} {gate_kind} gates have no {tap_kind} ring")
+    if not rings:
+        raise CheckFailure(f"the {tap_kind} around the {gate_kind} gates is not closed (no {tap_kind} polygon has a hole)")
+
+    # Find the ring whose hole holds the gates
+    best_outside = gate_count
+    for ring in rings:
+        holes = ring_holes(ring)
+        outside = gates.not_inside(holes).count()
+        if outside == 0:
+            print(f"  {tap_kind} ring {ring.bbox()} holds all {gate_count} {gate_kind} gates")
+            return
+        best_outside = min(best_outside, outside)
+    raise CheckFailure(f"{best_outside} of {gate_count} {gate_kind} gates lie outside the hole of every {tap_kind} ring")
+
+
+def check_file(path):
+    """Check one GDS file and return True when it passes"""
+    print(f"guardring: {path}")
+    cell_name = Path(path).stem
+    try:
+        layout, cell = read_top_cell(path)
+        cell_name = cell.name
+        print(f"  top cell: {cell_name}")
+        gates_by_kind, taps_by_kind = derived_regions(layout, cell)
+
+        # Require at least one transistor
+        if all(gates.is_empty() for gates in gates_by_kind.values()):
+            raise CheckFailure("no transistor gate (Activ AND GatPoly) in the layout")
+
+        # Check each array kind
+        for gate_kind, tap_kind in KINDS:
+            check_kind(gate_kind, tap_kind, gates_by_kind[gate_kind], taps_by_kind[tap_kind])
+    except CheckFailure as failure:
+        print(f"guardring FAIL {cell_name}: {failure}")
+        return False
+    print(f"guardring PASS {cell_name}")
+    return True
+
+
+def main(paths):
+    """Check every file and return the exit code"""
+    if not paths:
+        print("usage: python3 -m currentmode.guardring CELL.gds [MORE.gds ...]")
+        print('   or: klayout -zz -r currentmode/guardring.py -rd gds="CELL.gds MORE.gds"')
+        print("guardring FAIL: no GDS file given")
+        return 2
+    results = [check_file(path) for path in paths]
+    return 0 if all(results) else 1
+
+
+if __name__ == "__main__":
+    # Take the files from -rd gds=... under KLayout
+    given = globals().get("gds")
+    arguments = given.replace(",", " ").split() if given is not None else sys.argv[1:]
+    sys.exit(main(arguments))

@@ -1,0 +1,184 @@
+"""Mirror schematic generator"""
+
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from decimal import Decimal
+from io import StringIO
+from pathlib import Path
+
+import hdl21 as h
+from ihp_hdl21.pdk_data import IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+from currentmode import records as library
+
+KIT_DEVICES = {"sg13_lv_nmos": LV_NMOS, "sg13_lv_pmos": LV_PMOS}
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# The kit device's parameter class always carries m, and the netlister writes
+# m='1' on every instance. The project puts no m on any device, so the
+# post-processing step below takes it off and checks each instance on the way.
+SIZE_LINE = re.compile(r"\+ w='([0-9.]+u)' l='([0-9.]+u)' ng='1' m='1' ")
+
+
+def micro(value_um):
+    """Return a size in um as an hdl21 micro value
+
+    ihp-hdl21 documents its sizes in um, but a bare number is written as is
+    and the kit's subcircuit reads it in metres. A Prefixed value is written
+    as 4u, which is right.
+    """
+    return h.Prefixed(number=Decimal(repr(float(value_um))), prefix=h.Prefix.MICRO)
+
+
+def unit_name(device, unit):
+    return f"{device}_U{unit}"
+
+
+def mirror_module(record):
+    """Build the hdl21 module of one mirror record
+
+    A plain function rather than h.generator, which renames the module after
+    its parameters and would netlist the cell under another name.
+    """
+    module = h.Module(name=record.name)
+
+    # Declare ports in cell order
+    nets = {}
+    for port in record.ports:
+        nets[port] = module.add(h.Port(name=port))
+    gate, supply = nets["IN"], nets[record.supply]
+
+    # Place unit devices, each with its own drain
+    kit_device = KIT_DEVICES[record.model]
+    size = IhpMosParams(w=micro(record.unit_width_um), l=micro(record.unit_length_um), ng=1)
+    for device in record.devices:
+        for unit in range(1, record.units + 1):
+            instance = kit_device(size)(d=nets[device], g=gate, s=supply, b=supply)
+            module.add(instance, name=unit_name(device, unit))
+    return module
+
+
+def netlist_text(record):
+    """Return the SPICE text of one cell"""
+    buffer = StringIO()
+    h.netlist(mirror_module(record), buffer, fmt="spice", domain="currentmode")
+    lines = buffer.getvalue().splitlines()
+
+    # Take m off every instance
+    expected = record.units * len(record.devices)
+    found = 0
+    for index, line in enumerate(lines):
+        if line.startswith("+ w="):
+            match = SIZE_LINE.fullmatch(line)
+            if not match:
+                raise RuntimeError(f"{record.name}: unexpected size line from the netlister: {line!r}")
+            lines[index] = f"+ w={match[1]} l={match[2]} ng=1"
+            found += 1
+    if found != expected:
+        raise RuntimeError(f"{record.name}: the netlister wrote {found} devices, not {expected}")
+    if any(re.search(r"\b(m|mult)\s*=", line, re.IGNORECASE) for line in lines):
+        raise RuntimeError(f"{record.name}: a multiplier is left in the netlist")
+
+    # Replace the netlister's banner
+    body = lines[next(index for index, line in enumerate(lines) if line.upper().startswith(".SUBCKT")):]
+    copies = "copy" if record.copies == 1 else "copies"
+    kind = "PMOS" if record.polarity == "p" else "NMOS"
+    header = [
+        f"* {record.name}",
+        f"* {kind} mirror with {record.copies} {copies}, {record.units} units of "
+        f"W {record.unit_width_um} um L {record.unit_length_um} um per device",
+        "* Written by currentmode.schematic with hdl21 and ihp-hdl21",
+        "",
+    ]
+    return "\n".join(header + body).rstrip() + "\n"
+
+
+def write_netlist(record, folder):
+    """Write folder/CELL.spice through a temporary file"""
+    path = Path(folder) / f"{record.name}.spice"
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(netlist_text(record), encoding="utf-8")
+    os.replace(partial, path)
+    return path
+
+
+def check(record):
+    """Raise RecordError for a record the generator must not build"""
+    try:
+        library.validate(record)
+    except TypeError as error:
+        raise library.RecordError(record.name, f"unreadable values ({error})") from None
+    if not isinstance(record.name, str) or not CELL_NAME.fullmatch(record.name):
+        raise library.RecordError(record.name, "a cell name holds letters, digits and underscores only")
+    return record
+
+
+def chosen_records(records_path, cells):
+    """Return the records to build, in order, all checked"""
+
+    # Read the records
+    if records_path is None:
+        records = library.mirror_records()
+    else:
+        try:
+            records = library.load_records(records_path)
+        except (OSError, json.JSONDecodeError, AttributeError) as error:
+            raise library.RecordError(str(records_path), f"cannot read the records file ({error})") from None
+
+    # Refuse a name given twice
+    seen = set()
+    for record in records:
+        if record.name in seen:
+            raise library.RecordError(record.name, "the name is given to two records")
+        seen.add(record.name)
+
+    # Pick the named cells
+    if cells:
+        by_name = {record.name: record for record in records}
+        missing = [name for name in cells if name not in by_name]
+        if missing:
+            raise library.RecordError(missing[0], "no record has this name")
+        records = [by_name[name] for name in dict.fromkeys(cells)]
+
+    # Check every record before any is written
+    for record in records:
+        check(record)
+    return records
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m currentmode.schematic", description="Write the SPICE netlist of each mirror cell.")
+    parser.add_argument("--out", default="build/spice", help="output folder (default build/spice)")
+    parser.add_argument("--records", help="JSON file of mirror records (default: the library's records)")
+    parser.add_argument("--cell", nargs="+", metavar="NAME", help="build only these cells")
+    arguments = parser.parse_args(argv)
+    start = time.perf_counter()
+
+    # Check the records
+    try:
+        records = chosen_records(arguments.records, arguments.cell)
+    except library.RecordError as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 1
+    print(f"checked {len(records)} records", flush=True)
+
+    # Write the netlists
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for record in records:
+        path = write_netlist(record, folder)
+        count = record.units * len(record.devices)
+        print(f"{record.name}: {count} unit devices, wrote {path}", flush=True)
+
+    seconds = time.perf_counter() - start
+    print(f"wrote {len(records)} netlists in {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
