@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts test clean
+.PHONY: all venv netlists layouts check-guardring test clean
 
 all: venv netlists layouts
 
@@ -27,8 +27,13 @@ netlists: venv
 layouts:
 	klayout -zz -r currentmode/layout.py -rd out=build/gds
 
+# Guard ring check on every built layout
+check-guardring: venv
+	$(VENV_PYTHON) -m currentmode.guardring $(wildcard build/gds/*.gds)
+
 test: all
 	$(VENV_PYTHON) -m pytest -v tests
+	$(MAKE) check-guardring
 
 clean:
 	rm -rf build

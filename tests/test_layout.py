@@ -108,7 +108,7 @@ def test_layout_without_pcell_library(tmp_path):
     assert not list(tmp_path.glob("*.gds"))
 
 
-@pytest.mark.parametrize("case", ["bad_copies_zero", "bad_copies_eleven", "bad_width", "bad_length", "bad_kit"])
+@pytest.mark.parametrize("case", ["bad_copies_zero", "bad_copies_eleven", "bad_width_narrow", "bad_length_long", "bad_kit_nokit"])
 def test_bad_record_stops_layout(tmp_path, case):
     path = CASES / f"{case}.json"
     assert path.is_file(), f"missing test case {path}"

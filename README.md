@@ -1,0 +1,45 @@
+# Huimo current-mode primitives
+
+Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim). It is built to carry the asynchronous binary-tree MIN/MAX circuit of "Flexible and Low Power Binary-Tree Current Mode Min/Max Nonlinear Filters Realized in CMOS Technology" (sections 2 and 2.1). Its first cell is the multi-copy current mirror. One input feeds up to ten independent copies, every copy is drawn in common centroid with dummies and a guard ring, and LVS sees each copy as its own device.
+
+## What you need
+
+| Tool | Where it comes from |
+|---|---|
+| ngspice 45, KLayout, Magic, Netgen | the chip machine image |
+| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
+| `signoff` | the machine's sign-off command, which the project needs for sign-off |
+| Python 3.11 with venv | the system, and PyPI for the pinned packages in requirements.txt |
+
+Every package that the plan names is served. The schematics are hdl21 generators with ihp-hdl21, so the Jinja2 fallback is not used.
+
+## Building
+
+Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21, ihp-hdl21, Jinja2, NumPy, pytest and klayout packages. It then writes every schematic netlist to build/spice/CELL.spice and every layout to build/gds/CELL.gds, and prints the time that each step took.
+
+Run `make test` to run the tests and the guard ring check on every layout.
+
+## Sign-off
+
+The project is signed off by `signoff run signoff/primitives.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending, and each of those rows gives its reason. .ci/run builds everything from source, runs both commands above and then the sign-off, and prints signoff/pending.
+
+## Cells
+
+| Cell | Contents | Datasheet |
+|---|---|---|
+| mirror_p1 to mirror_p10 | PMOS reference and 1 to 10 copies | doc/mirror.md |
+| mirror_n1 to mirror_n10 | NMOS reference and 1 to 10 copies | doc/mirror.md |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| currentmode/records.py | one parameter record a cell, read by both generators |
+| currentmode/schematic.py | hdl21 schematic generator |
+| currentmode/layout.py | klayout.db layout generator, run under `klayout -zz` |
+| currentmode/pattern.py | common-centroid unit patterns |
+| currentmode/guardring.py | the project's guard ring check |
+| benches/ | ngspice testbenches and the per-copy characterisation |
+| signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
+| tests/ | pytest tests, test cases and planted faults |
+| doc/ | datasheets |
