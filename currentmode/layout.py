@@ -1,15 +1,4 @@
-"""Mirror layout generator
-
-Run under KLayout with the kit's PCells:
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -r currentmode/layout.py -rd out=build/gds [-rd cell=NAME] [-rd records=FILE.json]
-
-The array has two rows of unit devices facing a shared channel of Metal2
-tracks, one track a device. Gates join on a poly bus outside each row, and
-sources on a Metal1 bus beyond it. Dummy columns close each row, dummy rows
-lie beyond the source buses, and a tap ring closes the whole.
-"""
+"""Mirror layout generator"""
 
 import os
 import sys
@@ -22,6 +11,16 @@ sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout.py")).
 
 from currentmode import records as cellrecords  # noqa: E402
 from currentmode.pattern import centroid_pattern  # noqa: E402
+
+# Run under KLayout with the kit's PCells
+#
+#     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#         klayout -zz -r currentmode/layout.py -rd out=build/gds [-rd cell=NAME] [-rd records=FILE.json]
+#
+# The array has two rows of unit devices facing a shared channel of Metal2
+# tracks, one track a device. Gates join on a poly bus outside each row, and
+# sources on a Metal1 bus beyond it. Dummy columns close each row, dummy rows
+# lie beyond the source buses, and a tap ring closes the whole.
 
 # Layers
 ACTIV = (1, 0)

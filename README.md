@@ -42,4 +42,4 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | benches/ | ngspice testbenches and the per-copy characterisation |
 | signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheets |
+| doc/ | datasheets, starting with doc/mirror.md |
