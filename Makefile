@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring test clean
+.PHONY: all venv netlists layouts check-guardring area sizing test clean
 
 all: venv netlists layouts
 
@@ -30,6 +30,23 @@ layouts:
 # Guard ring check on every built layout
 check-guardring: venv
 	$(VENV_PYTHON) -m currentmode.guardring $(wildcard build/gds/*.gds)
+
+# Gate and cell area of every mirror, from the last signoff run
+area: venv
+	$(VENV_PYTHON) -m currentmode.area build/signoff/primitives/report.json
+
+# Sizing study, written to doc/sizing.md
+SIZING := build/sizing
+sizing: venv
+	$(PYTHON) benches/sizing_sweeps.py --out $(SIZING)
+	$(PYTHON) benches/sizing_mismatch.py --out $(SIZING)
+	$(VENV_PYTHON) -m currentmode.sizing geometries --out $(SIZING)/geometries.csv
+	$(PYTHON) benches/sizing_sweeps.py --out $(SIZING) --only table --geometries $(SIZING)/geometries.csv
+	$(VENV_PYTHON) -m currentmode.sizing line-deck --out $(SIZING)/line/line.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SIZING)/line/.spiceinit
+	echo "set num_threads=1" >> $(SIZING)/line/.spiceinit
+	cd $(SIZING)/line && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b line.sp > line.log 2>&1
+	$(VENV_PYTHON) -m currentmode.sizing report --sweeps $(SIZING) --out doc/sizing.md
 
 test: all
 	$(VENV_PYTHON) -m pytest -v tests

@@ -7,7 +7,6 @@ import re
 import shlex
 import shutil
 import statistics
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from currentmode import spice  # noqa: E402
 from currentmode.records import mirror_records  # noqa: E402
 
 # Bench conditions
@@ -31,12 +31,8 @@ LIMITS_FILE = ROOT / "signoff" / "primitives.limits.toml"
 # Kit files
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-SPICE_INIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 # Log patterns
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unknown subckt|could not find|unable to open|cannot open|transient op", re.IGNORECASE)
 
 
 class TableError(RuntimeError):
@@ -180,61 +176,13 @@ def deck_text(corner, seed, records, paths):
 # Runs
 
 def read_values(text, names):
-    """Return {name: value} for every expected name in an ngspice log
-
-    An error line, a name printed twice, a value that is no number, or a missing name raises TableError.
-    """
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise TableError(f"ngspice reported: {errors[0]}")
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[1].lower() not in wanted:
-            continue
-        name = match[1].lower()
-        if name in found:
-            raise TableError(f"{name} was printed twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise TableError(f"{name} reads '{match[2]}', which is not a number") from None
-        if not math.isfinite(value):
-            raise TableError(f"{name} reads {match[2]}")
-        found[name] = value
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise TableError(f"no value for {missing[0]} ({len(missing)} of {len(names)} missing)")
-    return {name: found[name.lower()] for name in names}
-
-
-def spice_environment():
-    """Environment for ngspice, with the start-up file beside the deck"""
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return environment
+    """Return {name: value} for every expected name in an ngspice log, or raise TableError"""
+    return spice.read_values(text, names, TableError)
 
 
 def run_sample(folder, corner, seed, records, paths):
     """Run one corner and seed in its own folder and return its values"""
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Copy the kit's start-up file and keep ngspice to one thread
-    init = SPICE_INIT.read_text() + "\nset num_threads=1\nset numdgt=10\n"
-    (folder / ".spiceinit").write_text(init)
-    (folder / "deck.sp").write_text(deck_text(corner, seed, records, paths))
-
-    # Run ngspice
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=spice_environment(),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise TableError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    try:
-        return read_values(done.stdout, figure_names(records))
-    except TableError as error:
-        raise TableError(f"{error}; see {folder / 'run.log'}") from None
+    return spice.run_deck(folder, deck_text(corner, seed, records, paths), figure_names(records), TableError)
 
 
 def run_all(corners, samples, records, paths, work, jobs):

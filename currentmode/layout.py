@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -10,17 +11,12 @@ import klayout.db as db
 sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout.py")).resolve().parent.parent))
 
 from currentmode import records as cellrecords  # noqa: E402
-from currentmode.pattern import centroid_pattern  # noqa: E402
+from currentmode import pattern  # noqa: E402
 
-# Run under KLayout with the kit's PCells
-#
-#     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#         klayout -zz -r currentmode/layout.py -rd out=build/gds [-rd cell=NAME] [-rd records=FILE.json]
-#
-# The array has two rows of unit devices facing a shared channel of Metal2
-# tracks, one track a device. Gates join on a poly bus outside each row, and
-# sources on a Metal1 bus beyond it. Dummy columns close each row, dummy rows
-# lie beyond the source buses, and a tap ring closes the whole.
+# The units are drawn from the kit's layers rather than its PCells. A PCell
+# contacts every diffusion, so series units could not share an uncontacted
+# inner node. The ring is built from the kit's ptap1 and ntap1 PCells, and an
+# ntap1 must be 1 um wide to pass NBL.a.
 
 # Layers
 ACTIV = (1, 0)
@@ -29,75 +25,376 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
-PSD = (14, 0)
 
-# Rules and spacings, nm
-CONTACT = 160
-VIA = 190
-VIA_PAD = 310
-CONTACT_PAD = 300
-POLY_PAD = 360
-STRIPE = 160
-STRIPE_INSET = 70
-DIFFUSION_END = 340
-POLY_OVERHANG = 180
-COLUMN_GAP = 1200
-POLY_BUS_GAP = 420
-POLY_BUS = 500
-SOURCE_BUS_GAP = 300
-SOURCE_BUS = 600
-DUMMY_ROW_GAP = 900
-RING_GAP = 1000
-RING = 1000
+# Kit rules, nm
+CONTACT = 160             # Cnt.a
+CONTACT_SPACE = 200       # Cnt.b is 180
+CONTACT_GATE = 110        # Cnt.f
+CONTACT_ACTIV = 70        # Cnt.c
+ACTIV_SPACE = 210         # Act.b
+POLY_ENDCAP = 180         # Gat.c
+POLY_ACTIV = 70           # Gat.d
+POLY_SPACE = 180          # Gat.b
+POLY_OVER_CONTACT = 70    # Cnt.d
+METAL1_SPACE = 180        # M1.b
+VIA = 190                 # V1.a, V2.a
+VIA_ENDCAP = 50           # V1.c1, M2.c1, V2.c1, M3.c1
+NWELL_TAP = 240           # NW.e
+PSD_TAP = 30              # pSD.c1 and pSD.d1
+
+# Diffusion columns between gates, nm
+END = CONTACT_GATE + CONTACT + CONTACT_ACTIV            # contacted island end, 340
+SHARED = 2 * CONTACT_GATE + CONTACT                     # contacted shared node, 380
+BREAK = 2 * END + ACTIV_SPACE                           # two islands, 890
+
+# Every column holds a contact in the dummy rows, so an inner node of a chain
+# is as wide as a shared one. Its diffusion stays uncontacted in the unit rows.
+COLUMN_WIDTH = {"inner": SHARED, "shared": SHARED, "break": BREAK, "end": BREAK, "none": BREAK}
+
+# Array plan, nm
+MIN_ROW_GAP = 300
+DUMMY_WIDTH = 300
+DUMMY_LENGTH = 500
+STRIPE = 210              # Metal1 over a contact column, a Via1 landing
+STRIPE_INSET = 20         # Metal1 stripe ends inside the diffusion
+TRACK = 200               # Metal2 track, M2.a
+TRACK_PITCH = 420
+MIN_TRACKS = 2
+MAX_TRACKS = 4
+TRUNK = 200               # Metal3 trunk, M3.a
+TRUNK_PITCH = 420
+TRUNK_CLEARANCE = 300     # trunks keep their Via2 clear of the Via1 columns
+STUB_END = VIA // 2 + VIA_ENDCAP                        # Metal2 beyond a via centre, 145
+STUB_SPACE = 210          # M2.b
+STUB_MIN = 720            # M2.d, 0.144 um2 at the track width
+DIODE_OFFSET = 450        # Via1 beside the reference's Via2 on the gate bus
+GATE_BUS = CONTACT + 2 * VIA_ENDCAP                     # gate bus above the top row's stripes
+GATE_CONTACT_PITCH = 720
+
+# The dummy rows have their own poly, a comb of fingers over the unit columns
+# joined by a bar beyond the row and tied to the supply, so that every dummy
+# is shorted and LVS drops it. The bottom bar carries the contacts.
+BOTTOM_DUMMY_HIGH = POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP  # below the bottom unit row, 540
+TOP_BAR = 200
+BOTTOM_BAR = CONTACT + 2 * POLY_OVER_CONTACT           # one contact row
+RING = 1000               # tap ring width, NBL.a for an ntap1
 RING_METAL_INSET = 80
-RING_CORNER_GAP = 200
-PSD_ENCLOSURE = 30
-TRACK = 340
-TRACK_PITCH = 740
-CHANNEL_MARGIN = 900
-GATE_LINE = 300
-GATE_LINE_OFFSET = 700
-NWELL_ENCLOSURE = 600
-
+RING_CORNER_GAP = 200     # keeps the contacts of two bars apart at a corner (Cnt.b)
 LIBRARY = "SG13_dev"
+RING_MARGIN = 100         # taken beyond every spacing rule of the ring
+NWELL_MARGIN = 60
+PIN = 400
+
+ASPECT_LIMIT = 8.0
 
 
 class LayoutError(RuntimeError):
     """A layout that cannot be drawn"""
 
 
-def um(value_um):
-    return int(round(value_um * 1000))
+class RouteError(LayoutError):
+    """An array shape whose nets do not fit on the tracks"""
 
 
 def box(x1, y1, x2, y2):
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
+def um(value_um):
+    return int(round(value_um * 1000))
+
+
+@dataclass
+class Site:
+    """A contacted diffusion column of one row, on its net"""
+
+    row: int
+    x: int
+    net: str
+
+
+@dataclass
+class Stub:
+    net: str
+    row: int
+    left: int
+    right: int
+    track: int = -1
+    xs: list = field(default_factory=list)
+
+
+@dataclass
+class Trunk:
+    net: str
+    x: int
+    low: int = 0
+    high: int = 0
+
+
+class ArrayPlan:
+    """Coordinates of one placement, and its routes"""
+
+    def __init__(self, record, placement, tracks=MIN_TRACKS):
+        self.record = record
+        self.tracks = tracks
+        self.placement = placement
+        size = record.reference
+        self.width = um(size.unit_width_um)
+        self.length = um(size.unit_length_um)
+        self.rows, self.columns = placement.rows, placement.columns
+        self.junctions = [placement.junctions(row) for row in range(self.rows)]
+        self.plan_columns()
+        self.plan_rows()
+        self.plan_ring()
+        self.plan_sites()
+
+    # Horizontal plan
+    def plan_columns(self):
+        columns = self.columns
+        widths = [0] * (columns + 1)
+        for k in range(1, columns):
+            widths[k] = max(COLUMN_WIDTH[line[k].kind] for line in self.junctions)
+
+        # Mirror the widths so that the gates lie point-symmetrically
+        for k in range(1, columns):
+            widths[k] = widths[columns - k] = max(widths[k], widths[columns - k])
+        self.column_widths = widths
+        self.gate_left = []
+        x = 0
+        for column in range(columns):
+            if column:
+                x += widths[column]
+            self.gate_left.append(x)
+            x += self.length
+        self.array_left = 0
+        self.array_right = x
+        self.dummy_left = -BREAK - DUMMY_LENGTH
+        self.dummy_right = self.array_right + BREAK
+        self.outer_left = self.dummy_left - END
+        self.outer_right = self.dummy_right + DUMMY_LENGTH + END
+
+    def column_middle(self, k):
+        """Middle of contact column k, dummy columns included"""
+        if k == 0:
+            return -BREAK // 2
+        if k == self.columns:
+            return self.array_right + BREAK // 2
+        return self.gate_left[k] - self.column_widths[k] // 2
+
+    # Vertical plan
+    def plan_rows(self):
+        # Widen the row gap until the Metal1 stripes, which reach into it, hold the tracks
+        width = self.width
+        gap = MIN_ROW_GAP
+        while (width + gap - METAL1_SPACE - 2 * STUB_END) // TRACK_PITCH + 1 < self.tracks:
+            gap += 10
+        self.row_gap = gap
+        self.reach = (gap - METAL1_SPACE) // 2
+        count = (width + 2 * self.reach - 2 * STUB_END) // TRACK_PITCH + 1
+        spare = (width + 2 * self.reach - 2 * STUB_END - (count - 1) * TRACK_PITCH) // 2 // 5 * 5
+        self.track_offsets = [-self.reach + STUB_END + spare + index * TRACK_PITCH for index in range(count)]
+
+        # Unit rows from the bottom, row 0 on top
+        pitch = width + gap
+        self.row_bottom = [(self.rows - 1 - row) * pitch for row in range(self.rows)]
+        top = self.row_bottom[0] + width
+
+        # Gate bus and gate contacts above the top row, Cnt.e kept by the stripe reach
+        bus_low = top + self.reach + METAL1_SPACE
+        self.gate_bus = (bus_low, bus_low + GATE_BUS)
+        self.gate_contact_y = bus_low + VIA_ENDCAP + CONTACT // 2
+        self.poly_top = bus_low + VIA_ENDCAP + CONTACT + POLY_OVER_CONTACT
+
+        # Dummy rows with their comb bars
+        top_low = self.poly_top + POLY_SPACE + POLY_ENDCAP
+        bottom_high = -max(BOTTOM_DUMMY_HIGH, self.reach + METAL1_SPACE + STRIPE_INSET)
+        self.top_dummy = (top_low, top_low + DUMMY_WIDTH)
+        self.bottom_dummy = (bottom_high - DUMMY_WIDTH, bottom_high)
+        self.top_bar = (self.top_dummy[1] + POLY_ENDCAP, self.top_dummy[1] + POLY_ENDCAP + TOP_BAR)
+        self.bottom_bar = (self.bottom_dummy[0] - POLY_ENDCAP - BOTTOM_BAR, self.bottom_dummy[0] - POLY_ENDCAP)
+
+    def bottom_contact_y(self):
+        return (self.bottom_bar[0] + self.bottom_bar[1]) // 2
+
+    def track_y(self, row, track):
+        return self.row_bottom[row] + self.track_offsets[track]
+
+    # Ring
+    def plan_ring(self):
+        ring_top = self.top_bar[1] + POLY_ACTIV + RING_MARGIN
+        pad_low = self.bottom_contact_y() - CONTACT // 2 - VIA_ENDCAP
+        ring_bottom = min(self.bottom_bar[0] - POLY_ACTIV, pad_low - METAL1_SPACE + RING_METAL_INSET) - RING_MARGIN
+        self.hole = (self.outer_left - ACTIV_SPACE - RING_MARGIN, ring_bottom,
+                     self.outer_right + ACTIV_SPACE + RING_MARGIN, ring_top)
+        left, bottom, right, top = self.hole
+        self.ring_box = (left - RING, bottom - RING, right + RING, top + RING)
+        grow = NWELL_TAP + NWELL_MARGIN if self.record.polarity == "p" else PSD_TAP
+        x1, y1, x2, y2 = self.ring_box
+        self.cell_box = (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    @property
+    def area_nm2(self):
+        x1, y1, x2, y2 = self.cell_box
+        return (x2 - x1) * (y2 - y1)
+
+    @property
+    def aspect(self):
+        x1, y1, x2, y2 = self.cell_box
+        return max(x2 - x1, y2 - y1) / min(x2 - x1, y2 - y1)
+
+    # Contacted sites of the unit rows
+    def plan_sites(self):
+        self.sites = []
+        self.islands = []
+        for row in range(self.rows):
+            line = self.junctions[row]
+            start = None
+            for k, junction in enumerate(line):
+                left_end = self.gate_left[k - 1] + self.length if k > 0 else None
+                right_start = self.gate_left[k] if k < self.columns else None
+                if junction.kind in ("shared",):
+                    self.sites.append(Site(row, self.column_middle(k), junction.left))
+                if junction.kind in ("break", "end"):
+                    if junction.left is not None:
+                        self.sites.append(Site(row, left_end + CONTACT_GATE + CONTACT // 2, junction.left))
+                        self.islands.append((row, start, left_end + END))
+                    if junction.right is not None:
+                        self.sites.append(Site(row, right_start - CONTACT_GATE - CONTACT // 2, junction.right))
+                        start = right_start - END
+
+    # Routing
+    def route(self):
+        supply = self.record.supply
+        by_net = {}
+        for site in self.sites:
+            by_net.setdefault(site.net, []).append(site)
+
+        # Rows that carry a supply track
+        self.supply_rows = sorted({site.row for site in by_net.get(supply, [])})
+        self.supply_track = {row: len(self.track_offsets) // 2 for row in self.supply_rows}
+
+        # Trunk positions on a half pitch, clear of every contact column
+        columns = sorted({site.x for site in self.sites})
+        positions = []
+        x = self.array_left + TRUNK // 2
+        while x <= self.array_right - TRUNK // 2:
+            if all(abs(x - column) >= TRUNK_CLEARANCE for column in columns):
+                positions.append(x)
+            x += TRUNK_PITCH // 2
+        load = {}
+        for site in self.sites:
+            load[site.row] = load.get(site.row, 0) + 1
+
+        # Choose a trunk for each net that leaves its row or has a pin, weighting busy rows
+        self.trunks = {}
+        free = set(positions)
+        pins = set(self.record.devices)
+        nets = [net for net in by_net if net != supply]
+        if pins - set(nets):
+            raise LayoutError(f"{self.record.name}: {', '.join(sorted(pins - set(nets)))} has no contact")
+        nets.sort(key=lambda net: min(site.x for site in by_net[net]) - max(site.x for site in by_net[net]))
+        for net in nets:
+            sites = by_net[net]
+            if net not in pins and len({site.row for site in sites}) == 1:
+                continue
+            if not free:
+                raise RouteError(f"{self.record.name}: no trunk position left for {net}")
+
+            def cost(x):
+                return sum(load[site.row] * abs(site.x - x) for site in sites)
+
+            chosen = min(sorted(free), key=cost)
+            free = {x for x in free if abs(x - chosen) >= TRUNK_PITCH}
+            self.trunks[net] = Trunk(net, chosen)
+
+        # Stubs, one a net and row, at least the Metal2 minimum area long
+        stubs = {}
+        for net in nets:
+            trunk = self.trunks.get(net)
+            for site in by_net[net]:
+                anchor = trunk.x if trunk else site.x
+                stub = stubs.setdefault((net, site.row), Stub(net, site.row, anchor, anchor))
+                stub.left = min(stub.left, site.x)
+                stub.right = max(stub.right, site.x)
+                stub.xs.append(site.x)
+        for stub in stubs.values():
+            short = STUB_MIN - (stub.right - stub.left + 2 * STUB_END)
+            if short > 0:
+                stub.left -= (short + 9) // 10 * 5
+                stub.right += (short + 9) // 10 * 5
+
+        # Assign tracks row by row, longest stubs first
+        self.stubs = list(stubs.values())
+        for row in range(self.rows):
+            taken = {index: [] for index in range(len(self.track_offsets))}
+            if row in self.supply_track:
+                taken[self.supply_track[row]] = None
+            for stub in sorted((stub for stub in self.stubs if stub.row == row), key=lambda item: item.left - item.right):
+                low, high = stub.left - STUB_END, stub.right + STUB_END
+                for index, spans in taken.items():
+                    if spans is None:
+                        continue
+                    if all(low >= other_high + STUB_SPACE or high <= other_low - STUB_SPACE for other_low, other_high in spans):
+                        spans.append((low, high))
+                        stub.track = index
+                        break
+                else:
+                    raise RouteError(f"{self.record.name}: row {row} has no free track for {stub.net}")
+
+        # Trunk extents
+        for net, trunk in self.trunks.items():
+            ys = [self.track_y(stub.row, stub.track) for stub in self.stubs if stub.net == net]
+            trunk.low = min(ys) - STUB_END
+            trunk.high = self.ring_box[3] if net in pins else max(ys) + STUB_END
+
+
+def best_plan(record):
+    """Return the routable plan of least cell area within the aspect limit
+
+    Plans are sized before they are routed, and routed from the smallest up,
+    so the first that routes is the best.
+    """
+    sized = []
+    reasons = []
+    for rows, columns in pattern.candidate_shapes(record):
+        try:
+            placement = pattern.place(record, columns, rows)
+        except pattern.PatternError as error:
+            reasons.append(str(error))
+            continue
+        for tracks in range(MIN_TRACKS, MAX_TRACKS + 1):
+            plan = ArrayPlan(record, placement, tracks)
+            if plan.aspect <= ASPECT_LIMIT:
+                sized.append(((plan.area_nm2, plan.aspect, tracks, rows), plan))
+    for _, plan in sorted(sized, key=lambda item: item[0]):
+        try:
+            plan.route()
+        except RouteError as error:
+            reasons.append(str(error))
+            continue
+        return plan
+    detail = reasons[-1] if reasons else "no array shape fits"
+    raise LayoutError(f"{record.name}: no array shape can be placed and routed ({detail})")
+
+
 class MirrorLayout:
     """Draws one mirror record into a new layout"""
 
-    def __init__(self, record):
+    def __init__(self, record, plan=None):
         self.record = record
+        self.plan = plan or best_plan(record)
         self.layout = db.Layout()
+        self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(record.name)
-        self.width = um(record.unit_width_um)
-        self.length = um(record.unit_length_um)
-        self.active = self.length + 2 * DIFFUSION_END
-        self.pitch = self.active + COLUMN_GAP
-        self.device = self.layout.create_cell(
-            "pmos" if record.polarity == "p" else "nmos",
-            LIBRARY,
-            {"w": f"{record.unit_width_um}u", "l": f"{record.unit_length_um}u", "ng": "1"},
-        )
-        if self.device is None:
-            raise LayoutError(f"{record.name}: the kit's PCell library {LIBRARY} is not loaded")
 
     # Drawing helpers
     def shape(self, layer, shape_box):
@@ -106,184 +403,168 @@ class MirrorLayout:
     def text(self, layer, label, x, y):
         self.top.shapes(self.layout.layer(*layer)).insert(db.Text(label, db.Trans(x, y)))
 
-    def place(self, cell, x, y, rotate=False):
-        trans = db.Trans(db.Trans.R180, x + self.active, y + self.width) if rotate else db.Trans(x, y)
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-
     def contact(self, x, y):
-        """Draw a poly contact with its poly and Metal1 pads"""
-        self.shape(GATPOLY, box(x - POLY_PAD // 2, y - POLY_PAD // 2, x + POLY_PAD // 2, y + POLY_PAD // 2))
-        self.shape(CONT, box(x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2))
-        self.shape(METAL1, box(x - CONTACT_PAD // 2, y - CONTACT_PAD // 2, x + CONTACT_PAD // 2, y + CONTACT_PAD // 2))
+        half = CONTACT // 2
+        self.shape(CONT, box(x - half, y - half, x + half, y + half))
 
-    def via(self, x, y):
-        """Draw a Via1 with Metal1 and Metal2 pads"""
-        half = VIA_PAD // 2
-        self.shape(METAL1, box(x - half, y - half, x + half, y + half))
-        self.shape(METAL2, box(x - half, y - half, x + half, y + half))
-        self.shape(VIA1, box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+    def via(self, layer, x, y):
+        half = VIA // 2
+        self.shape(layer, box(x - half, y - half, x + half, y + half))
 
-    def stripe(self, x_center, y1, y2):
-        self.shape(METAL1, box(x_center - STRIPE // 2, y1, x_center + STRIPE // 2, y2))
-
-    # Geometry of one unit at column x
-    def source_x(self, x, rotated):
-        return x + self.active - STRIPE_INSET - STRIPE // 2 if rotated else x + STRIPE_INSET + STRIPE // 2
-
-    def drain_x(self, x, rotated):
-        return x + STRIPE_INSET + STRIPE // 2 if rotated else x + self.active - STRIPE_INSET - STRIPE // 2
+    def contact_column(self, x, low, high, reach):
+        """Draw a column of diffusion contacts with its Metal1 stripe, reach beyond the diffusion"""
+        span = high - low - 2 * CONTACT_ACTIV
+        count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+        used = count * CONTACT + (count - 1) * CONTACT_SPACE
+        first = low + CONTACT_ACTIV + (span - used) // 2 // 5 * 5 + CONTACT // 2
+        for index in range(count):
+            self.contact(x, first + index * (CONTACT + CONTACT_SPACE))
+        self.shape(METAL1, box(x - STRIPE // 2, low - reach, x + STRIPE // 2, high + reach))
 
     def draw(self):
-        record = self.record
-        devices = record.devices
-        grid = centroid_pattern(len(devices), record.units, record.rows)
-        if record.rows != 2:
-            raise LayoutError(f"{record.name}: the generator draws two rows, not {record.rows}")
-        columns = len(grid[0])
-        tracks = len(devices)
-        width = self.width
-
-        # Vertical plan, bottom row at y = 0
-        channel_low = width + CHANNEL_MARGIN
-        track_y = [channel_low + TRACK // 2 + k * TRACK_PITCH for k in range(tracks)]
-        top_row_y = track_y[-1] + TRACK // 2 + CHANNEL_MARGIN
-        bottom = {"activ_edge": 0, "sign": -1}
-        top = {"activ_edge": top_row_y + width, "sign": 1}
-
-        # Horizontal plan
-        first_x = 0
-        dummy_left_x = first_x - self.pitch
-        dummy_right_x = first_x + columns * self.pitch
-        gate_line_x = dummy_left_x - GATE_LINE_OFFSET
-        array_right = dummy_right_x + self.active
-
-        # Regular and dummy columns in both rows
-        for row_index, (row_y, rotated, side) in enumerate(((top_row_y, True, top), (0, False, bottom))):
-            sign = side["sign"]
-            edge = side["activ_edge"]
-            poly_bus_near = edge + sign * (POLY_OVERHANG + POLY_BUS_GAP)
-            poly_bus_far = poly_bus_near + sign * POLY_BUS
-            source_bus_near = poly_bus_far + sign * SOURCE_BUS_GAP
-            source_bus_far = source_bus_near + sign * SOURCE_BUS
-            side.update(poly_bus_near=poly_bus_near, poly_bus_far=poly_bus_far,
-                        source_bus_near=source_bus_near, source_bus_far=source_bus_far)
-            channel_edge = row_y if rotated else width
-
-            for column in range(-1, columns + 1):
-                x = first_x + column * self.pitch
-                self.place(self.device, x, row_y, rotated)
-                source = self.source_x(x, rotated)
-                drain = self.drain_x(x, rotated)
-                gate_left = x + DIFFUSION_END
-                gate_right = gate_left + self.length
-
-                # Extend the source to its bus
-                self.stripe(source, edge, source_bus_near + sign * SOURCE_BUS // 2)
-
-                if 0 <= column < columns:
-                    # Join the gate to the poly bus
-                    self.shape(GATPOLY, box(gate_left, edge + sign * POLY_OVERHANG, gate_right, poly_bus_near))
-
-                    # Run the drain to its track
-                    device = grid[row_index][column]
-                    self.stripe(drain, channel_edge, track_y[device])
-                    self.via(drain, track_y[device])
-                else:
-                    # Tie the dummy drain to the source bus
-                    self.stripe(drain, edge, source_bus_near + sign * SOURCE_BUS // 2)
-
-                    # Tie the dummy gate to its drain on the channel side
-                    pad_y = channel_edge - sign * (POLY_OVERHANG + 270)
-                    gate_center = (gate_left + gate_right) // 2
-                    self.shape(GATPOLY, box(gate_left, channel_edge - sign * POLY_OVERHANG, gate_right, pad_y))
-                    self.contact(gate_center, pad_y)
-                    outward = STRIPE // 2 if drain > gate_center else -STRIPE // 2
-                    self.shape(METAL1, box(gate_center, pad_y - STRIPE // 2, drain + outward, pad_y + STRIPE // 2))
-                    self.stripe(drain, channel_edge, pad_y - sign * STRIPE // 2)
-
-            # Poly bus with its contact at the gate line
-            self.shape(GATPOLY, box(gate_line_x - POLY_PAD // 2, poly_bus_near,
-                                    first_x + (columns - 1) * self.pitch + DIFFUSION_END + self.length, poly_bus_far))
-            self.contact(gate_line_x, (poly_bus_near + poly_bus_far) // 2)
-
-        # Gate line from poly bus to poly bus, tied to the reference track
-        gate_low = (bottom["poly_bus_near"] + bottom["poly_bus_far"]) // 2
-        gate_high = (top["poly_bus_near"] + top["poly_bus_far"]) // 2
-        self.shape(METAL1, box(gate_line_x - GATE_LINE // 2, gate_low, gate_line_x + GATE_LINE // 2, gate_high))
-
-        # Tracks, one a device, the reference track reaching the gate line
-        track_right = first_x + (columns - 1) * self.pitch + self.active
-        for index, name in enumerate(devices):
-            left = gate_line_x - VIA_PAD // 2 if index == 0 else first_x
-            y = track_y[index]
-            self.shape(METAL2, box(left, y - TRACK // 2, track_right, y + TRACK // 2))
-            if index == 0:
-                self.via(gate_line_x, y)
-            pin = box(track_right - TRACK, y - TRACK // 2, track_right, y + TRACK // 2)
-            self.shape(METAL2_PIN, pin)
-            self.text(METAL2_TEXT, name, pin.center().x, pin.center().y)
-
-        # Dummy rows beyond the source buses
-        ring_left = gate_line_x - GATE_LINE // 2 - RING_GAP - RING
-        ring_right = array_right + RING_GAP + RING
-        extremes = []
-        for side in (top, bottom):
-            sign = side["sign"]
-            near = side["source_bus_far"] + sign * DUMMY_ROW_GAP
-            row_y = near if sign > 0 else near - width
-            for column in range(-1, columns + 1):
-                x = first_x + column * self.pitch
-                self.place(self.device, x, row_y, rotate=sign < 0)
-                gate_center = x + DIFFUSION_END + self.length // 2
-                pad_y = near - sign * (POLY_OVERHANG + 270)
-                self.shape(GATPOLY, box(x + DIFFUSION_END, near - sign * POLY_OVERHANG,
-                                        x + DIFFUSION_END + self.length, pad_y))
-                self.contact(gate_center, pad_y)
-
-            # Tie every dummy terminal to the source bus
-            self.shape(METAL1, box(dummy_left_x + STRIPE_INSET, near, array_right - STRIPE_INSET,
-                                   side["source_bus_near"]))
-            extremes.append(row_y + width if sign > 0 else row_y)
-
-            # Source bus reaching into the ring
-            self.shape(METAL1, box(ring_left + RING_METAL_INSET, side["source_bus_near"],
-                                   ring_right - RING_METAL_INSET, side["source_bus_far"]))
-
-        # Supply label on the bottom source bus
-        supply_y1, supply_y2 = sorted((bottom["source_bus_near"], bottom["source_bus_far"]))
-        supply_pin = box(array_right - 2 * SOURCE_BUS, supply_y1, array_right, supply_y2)
-        self.shape(METAL1_PIN, supply_pin)
-        self.text(METAL1_TEXT, record.supply, supply_pin.center().x, supply_pin.center().y)
-
-        # Guard ring of four tap bars
-        ring_top = extremes[0] + POLY_OVERHANG + RING_GAP
-        ring_bottom = extremes[1] - POLY_OVERHANG - RING_GAP - RING
-        self.ring(ring_left, ring_bottom, ring_right, ring_top + RING)
-
-        # One well over the whole PMOS array and its ring
-        if record.polarity == "p":
-            self.shape(NWELL, box(ring_left - NWELL_ENCLOSURE, ring_bottom - NWELL_ENCLOSURE,
-                                  ring_right + NWELL_ENCLOSURE, ring_top + RING + NWELL_ENCLOSURE))
+        self.draw_units()
+        self.draw_dummies()
+        self.draw_gates()
+        self.draw_routes()
+        self.draw_ring()
+        self.draw_well()
         return self.layout
 
-    def ring(self, left, bottom, right, top):
-        """Place four tap bars and close their corners with plain Activ"""
+    # Unit rows
+    def draw_units(self):
+        plan = self.plan
+        for row, start, end in plan.islands:
+            low = plan.row_bottom[row]
+            self.shape(ACTIV, box(start, low, end, low + plan.width))
+        for site in plan.sites:
+            low = plan.row_bottom[site.row]
+            self.contact_column(site.x, low, low + plan.width, plan.reach)
+
+    # Dummy columns, dummy rows and their ties to the ring
+    def draw_dummies(self):
+        plan = self.plan
+        ring_metal_left = plan.hole[0] - RING + RING_METAL_INSET
+        ring_metal_right = plan.hole[2] + RING - RING_METAL_INSET
+
+        # Dummy islands at both ends of every unit row, tied to the ring over their far contact
+        for row in range(plan.rows):
+            low = plan.row_bottom[row]
+            high = low + plan.width
+            for gate, reach in ((plan.dummy_left, ring_metal_left), (plan.dummy_right, ring_metal_right)):
+                outer_x = gate - CONTACT_GATE - CONTACT // 2
+                inner_x = gate + DUMMY_LENGTH + CONTACT_GATE + CONTACT // 2
+                self.shape(ACTIV, box(gate - END, low, gate + DUMMY_LENGTH + END, high))
+                self.contact_column(outer_x, low, high, plan.reach)
+                self.contact_column(inner_x, low, high, plan.reach)
+                far = inner_x + STRIPE // 2 if gate == plan.dummy_left else outer_x - STRIPE // 2
+                self.shape(METAL1, box(reach, low - plan.reach, far, high + plan.reach))
+
+        # Dummy rows across the whole array, contacted in every column
+        middles = [plan.column_middle(k) for k in range(plan.columns + 1)]
+        middles += [plan.dummy_left - CONTACT_GATE - CONTACT // 2]
+        middles += [plan.dummy_right + DUMMY_LENGTH + CONTACT_GATE + CONTACT // 2]
+        for low, high in (plan.top_dummy, plan.bottom_dummy):
+            self.shape(ACTIV, box(plan.outer_left, low, plan.outer_right, high))
+            for x in middles:
+                self.contact(x, (low + high) // 2)
+            self.shape(METAL1, box(ring_metal_left, low + STRIPE_INSET, ring_metal_right, high - STRIPE_INSET))
+
+        # Dummy gates, the end columns and the combs over the dummy rows
+        for gate in (plan.dummy_left, plan.dummy_right):
+            self.shape(GATPOLY, box(gate, plan.bottom_bar[0], gate + DUMMY_LENGTH, plan.top_bar[1]))
+        for low, high in (plan.top_bar, plan.bottom_bar):
+            self.shape(GATPOLY, box(plan.dummy_left, low, plan.dummy_right + DUMMY_LENGTH, high))
+        for left in plan.gate_left:
+            self.shape(GATPOLY, box(left, plan.top_dummy[0] - POLY_ENDCAP, left + plan.length, plan.top_bar[0]))
+            self.shape(GATPOLY, box(left, plan.bottom_bar[1], left + plan.length, plan.bottom_dummy[1] + POLY_ENDCAP))
+
+        # Tie the bottom bar to the bottom dummy row at both dummy columns
+        y = plan.bottom_contact_y()
+        half = CONTACT // 2 + VIA_ENDCAP
+        for gate in (plan.dummy_left, plan.dummy_right):
+            middle = gate + DUMMY_LENGTH // 2
+            self.contact(middle, y)
+            self.shape(METAL1, box(middle - half, y - half, middle + half, plan.bottom_dummy[0] + STRIPE_INSET + 50))
+
+    # Unit gates and the gate bus
+    def draw_gates(self):
+        plan = self.plan
+        low = -POLY_ENDCAP
+        for left in plan.gate_left:
+            self.shape(GATPOLY, box(left, low, left + plan.length, plan.poly_top))
+            span = plan.length - 2 * CONTACT_ACTIV - CONTACT
+            count = span // GATE_CONTACT_PITCH + 1
+            step = span // max(1, count - 1) // 5 * 5 if count > 1 else 0
+            first = left + CONTACT_ACTIV + CONTACT // 2 + (span - step * (count - 1)) // 2 // 5 * 5
+            for index in range(count):
+                self.contact(first + index * step, plan.gate_contact_y)
+        self.shape(METAL1, box(plan.array_left, plan.gate_bus[0], plan.array_right, plan.gate_bus[1]))
+
+    # Metal2 tracks, Metal3 trunks and pins
+    def draw_routes(self):
+        plan = self.plan
+        supply = self.record.supply
+        half = TRACK // 2
+
+        # Supply tracks from dummy island to dummy island
+        left_x = plan.dummy_left + DUMMY_LENGTH // 2
+        right_x = plan.dummy_right + DUMMY_LENGTH // 2
+        for row, track in plan.supply_track.items():
+            y = plan.track_y(row, track)
+            self.shape(METAL2, box(left_x - STUB_END, y - half, right_x + STUB_END, y + half))
+            for x in [left_x, right_x] + [site.x for site in plan.sites if site.row == row and site.net == supply]:
+                self.via(VIA1, x, y)
+
+        # Stubs from each site to its net's trunk
+        for stub in plan.stubs:
+            y = plan.track_y(stub.row, stub.track)
+            self.shape(METAL2, box(stub.left - STUB_END, y - half, stub.right + STUB_END, y + half))
+            for x in stub.xs:
+                self.via(VIA1, x, y)
+            if stub.net in plan.trunks:
+                self.via(VIA2, plan.trunks[stub.net].x, y)
+
+        # Trunks, with pins at the top edge
+        for net, trunk in plan.trunks.items():
+            self.shape(METAL3, box(trunk.x - TRUNK // 2, trunk.low, trunk.x + TRUNK // 2, trunk.high))
+            if net in self.record.devices:
+                pin = box(trunk.x - TRUNK // 2, trunk.high - PIN, trunk.x + TRUNK // 2, trunk.high)
+                self.shape(METAL3_PIN, pin)
+                self.text(METAL3_TEXT, net, pin.center().x, pin.center().y)
+
+        # Reference drain to the gate bus
+        trunk = plan.trunks[self.record.devices[0]]
+        y = (plan.gate_bus[0] + plan.gate_bus[1]) // 2
+        middle = (plan.array_left + plan.array_right) // 2
+        sign = 1 if trunk.x < middle else -1
+        offset = sign * DIODE_OFFSET
+        self.shape(METAL2, box(trunk.x - sign * STUB_END, y - half, trunk.x + offset + sign * STUB_END, y + half))
+        self.via(VIA2, trunk.x, y)
+        self.via(VIA1, trunk.x + offset, y)
+
+    def draw_ring(self):
+        """Place four tap bars of the kit's PCell and close their corners with plain Activ"""
+        plan = self.plan
+        left, bottom, right, top = plan.ring_box
         tap = "ntap1" if self.record.polarity == "p" else "ptap1"
         span = (right - left) / 1000
         side = (top - bottom - 2 * RING - 2 * RING_CORNER_GAP) / 1000
         horizontal = self.layout.create_cell(tap, LIBRARY, {"w": f"{span:.3f}u", "l": f"{RING / 1000:.3f}u"})
         vertical = self.layout.create_cell(tap, LIBRARY, {"w": f"{RING / 1000:.3f}u", "l": f"{side:.3f}u"})
+        if horizontal is None or vertical is None:
+            raise LayoutError(f"{self.record.name}: the kit's PCell library {LIBRARY} is not loaded "
+                              "(set KLAYOUT_PATH to the kit's klayout folder)")
         side_bottom = bottom + RING + RING_CORNER_GAP
         for cell, x, y in ((horizontal, left, bottom), (horizontal, left, top - RING),
                            (vertical, left, side_bottom), (vertical, right - RING, side_bottom)):
             self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
 
-        # Fill the corner gaps, which keep the bars' contacts apart (Cnt.b)
+        # Fill the corner gaps
         for x in (left, right - RING):
             for y in (bottom + RING, top - RING - RING_CORNER_GAP):
                 self.shape(ACTIV, box(x, y, x + RING, y + RING_CORNER_GAP))
                 if tap == "ptap1":
-                    self.shape(PSD, box(x - PSD_ENCLOSURE, y, x + RING + PSD_ENCLOSURE, y + RING_CORNER_GAP))
+                    self.shape(PSD, box(x - PSD_TAP, y, x + RING + PSD_TAP, y + RING_CORNER_GAP))
 
         # Join the bars' Metal1 into one frame, since the PCells leave notches at the corners
         inset = RING_METAL_INSET
@@ -292,15 +573,38 @@ class MirrorLayout:
                       box(left + inset, bottom + inset, left + RING - inset, top - inset),
                       box(right - RING + inset, bottom + inset, right - inset, top - inset)):
             self.shape(METAL1, frame)
+        outer_left, outer_bottom, outer_right, outer_top = plan.ring_box
+        bottom = plan.hole[1]
+
+        # Supply pin on the bottom bar
+        pin = box(outer_right - RING - 2 * PIN, outer_bottom + RING_METAL_INSET, outer_right - RING, bottom - RING_METAL_INSET)
+        self.shape(METAL1_PIN, pin)
+        self.text(METAL1_TEXT, self.record.supply, pin.center().x, pin.center().y)
+
+    def draw_well(self):
+        """Draw the NWell and the pSD implant of a PMOS array"""
+        if self.record.polarity != "p":
+            return
+        left, bottom, right, top = self.plan.hole
+        self.shape(NWELL, box(*self.plan.cell_box))
+        self.shape(PSD, box(left + PSD_TAP, bottom + PSD_TAP, right - PSD_TAP, top - PSD_TAP))
+
+
+def write_gds(layout, path):
+    """Write GDS through a temporary file, so a failed run leaves no cell"""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    partial = path.with_name(path.name + ".partial")
+    layout.write(str(partial), options)
+    os.replace(partial, path)
+    return path
 
 
 def generate(record, out_folder):
     """Validate one record, draw it and write CELL.gds"""
     cellrecords.validate(record)
     layout = MirrorLayout(record).draw()
-    path = Path(out_folder) / f"{record.name}.gds"
-    layout.write(str(path))
-    return path
+    return write_gds(layout, Path(out_folder) / f"{record.name}.gds")
 
 
 def main():
@@ -309,16 +613,10 @@ def main():
     chosen = globals().get("cell")
     records_file = globals().get("records")
 
-    # Kit PCells
-    if not os.environ.get("KLAYOUT_PATH") or db.Library.library_by_name(LIBRARY) is None:
-        print(f"layout: ERROR the kit's PCell library {LIBRARY} is not loaded; "
-              "set KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout", flush=True)
-        return 1
-
     # Records
     try:
         chosen_records = cellrecords.load_records(records_file) if records_file else cellrecords.mirror_records()
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, TypeError) as error:
         print(f"layout: ERROR {error}", flush=True)
         return 1
     if chosen:
@@ -328,25 +626,37 @@ def main():
             print(f"layout: ERROR no record named {chosen}", flush=True)
             return 1
 
-    # Check every record before anything is written
+    # Check and plan every record before anything is written
+    plans = {}
     try:
         for record in chosen_records:
-            cellrecords.validate(record)
-    except cellrecords.RecordError as error:
+            try:
+                cellrecords.validate(record)
+            except TypeError as error:
+                raise cellrecords.RecordError(record.name, f"unreadable values ({error})") from None
+            plans[record.name] = best_plan(record)
+    except (cellrecords.RecordError, LayoutError) as error:
         print(f"layout: ERROR {error}", flush=True)
+        return 1
+
+    # Stop before writing when the kit's PCells are not loaded
+    if db.Library.library_by_name(LIBRARY) is None:
+        print(f"layout: ERROR the kit's PCell library {LIBRARY} is not loaded; set KLAYOUT_PATH to "
+              "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout", flush=True)
         return 1
 
     # Cells
     out_folder.mkdir(parents=True, exist_ok=True)
     for record in chosen_records:
-        try:
-            path = generate(record, out_folder)
-        except LayoutError as error:
-            print(f"layout: ERROR {error}", flush=True)
-            return 1
-        print(f"layout: wrote {path}", flush=True)
+        plan = plans[record.name]
+        layout = MirrorLayout(record, plan).draw()
+        path = write_gds(layout, out_folder / f"{record.name}.gds")
+        width = (plan.cell_box[2] - plan.cell_box[0]) / 1000
+        height = (plan.cell_box[3] - plan.cell_box[1]) / 1000
+        print(f"layout: wrote {path}, {plan.rows} x {plan.columns} slots, {width:.2f} x {height:.2f} um", flush=True)
     print(f"layout: wrote {len(chosen_records)} layouts in {time.monotonic() - started:.1f} s", flush=True)
     return 0
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

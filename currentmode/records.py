@@ -1,15 +1,17 @@
 """Cell parameter records"""
 
+import json
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, fields
 from pathlib import Path
+from typing import Optional
 
 # Kit facts
 KIT = "ihp-sg13g2"
 SUPPORTED_KITS = (KIT,)
 MIN_WIDTH_UM = 0.15
 MIN_LENGTH_UM = 0.13
-MAX_DEVICE_LENGTH_UM = 10.0
+MAX_UNIT_LENGTH_UM = 10.0
 MAX_COPIES = 10
 GRID_UM = 0.005
 
@@ -24,16 +26,45 @@ class RecordError(ValueError):
 
 
 @dataclass(frozen=True)
+class Device:
+    """One device of a bank, built from unit devices in parallel chains of series units"""
+
+    unit_width_um: float
+    unit_length_um: float
+    parallel: int = 1
+    series: int = 1
+
+    @property
+    def units(self):
+        return self.parallel * self.series
+
+    @property
+    def width_um(self):
+        return self.unit_width_um * self.parallel
+
+    @property
+    def length_um(self):
+        return self.unit_length_um * self.series
+
+    @property
+    def gate_area_um2(self):
+        return self.units * self.unit_width_um * self.unit_length_um
+
+
+@dataclass(frozen=True)
 class Mirror:
-    """A reference device and N copies, each split into unit devices"""
+    """A reference device and N copies, each its own device with its own pin
+
+    The reference and the copies may differ in size. When feed is given, the
+    last copy is the feed copy and takes that size.
+    """
 
     name: str
     polarity: str
     copies: int
-    unit_width_um: float
-    unit_length_um: float
-    units: int = 4
-    rows: int = 2
+    reference: Device
+    copy: Device
+    feed: Optional[Device] = None
     kit: str = KIT
 
     @property
@@ -46,16 +77,31 @@ class Mirror:
 
     @property
     def devices(self):
-        """Device names in array order: the reference first, then each copy"""
+        """Device names in cell order: the reference first, then each copy"""
         return ["IN"] + [f"OUT{k}" for k in range(1, self.copies + 1)]
 
     @property
     def ports(self):
         return self.devices + [self.supply]
 
+    def kinds(self):
+        """Return the device kinds that the record sizes, in order"""
+        named = [("reference", self.reference), ("copy", self.copy)]
+        if self.feed is not None:
+            named.append(("feed", self.feed))
+        return named
+
+    def size(self, device):
+        """Return the Device size of one device name"""
+        if device == "IN":
+            return self.reference
+        if self.feed is not None and device == f"OUT{self.copies}":
+            return self.feed
+        return self.copy
+
     @property
-    def device_area_um2(self):
-        return self.units * self.unit_width_um * self.unit_length_um
+    def gate_area_um2(self):
+        return sum(self.size(device).gate_area_um2 for device in self.devices)
 
 
 def kit_root(kit):
@@ -70,6 +116,40 @@ def on_grid(value_um):
     return abs(steps - round(steps)) < 1e-6
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def validate_device(name, kind, device):
+    """Raise RecordError for the first rule that one device breaks"""
+    prefix = f"{kind} device:"
+
+    # Unit counts
+    if not isinstance(device, Device):
+        raise RecordError(name, f"{prefix} no size given")
+    if not whole(device.series) or device.series < 1:
+        raise RecordError(name, f"{prefix} units in series must be at least 1, not {device.series}")
+    if not whole(device.parallel) or device.parallel < 1:
+        raise RecordError(name, f"{prefix} units in parallel must be at least 1, not {device.parallel}")
+
+    # Unit sizes
+    if device.unit_width_um < MIN_WIDTH_UM:
+        raise RecordError(name, f"{prefix} unit width {device.unit_width_um} um is below the kit's minimum of {MIN_WIDTH_UM} um")
+    if device.unit_length_um < MIN_LENGTH_UM:
+        raise RecordError(name, f"{prefix} unit length {device.unit_length_um} um is below the kit's minimum of {MIN_LENGTH_UM} um")
+    if device.unit_length_um > MAX_UNIT_LENGTH_UM:
+        raise RecordError(name, f"{prefix} unit length {device.unit_length_um} um is above {MAX_UNIT_LENGTH_UM} um for one unit (use more units in series)")
+    if not (on_grid(device.unit_width_um) and on_grid(device.unit_length_um)):
+        raise RecordError(name, f"{prefix} unit sizes must lie on the {GRID_UM} um grid")
+
+    # Common centroid
+    if device.parallel % 2 and device.parallel > 1:
+        raise RecordError(name, f"{prefix} units in parallel must be 1 or even for a common centroid, not {device.parallel}")
+    if device.units % 2:
+        raise RecordError(name, f"{prefix} {device.parallel} in parallel and {device.series} in series give an odd unit count, "
+                          "which has no common centroid (use an even count in series)")
+
+
 def validate(record):
     """Raise RecordError for the first rule the record breaks"""
     name = record.name
@@ -81,39 +161,38 @@ def validate(record):
     # Polarity and copies
     if record.polarity not in ("p", "n"):
         raise RecordError(name, f"polarity must be 'p' or 'n', not '{record.polarity}'")
-    if not isinstance(record.copies, int) or not 1 <= record.copies <= MAX_COPIES:
+    if not whole(record.copies) or not 1 <= record.copies <= MAX_COPIES:
         raise RecordError(name, f"copies must be 1 to {MAX_COPIES}, not {record.copies}")
 
     # Device sizes
-    if record.unit_width_um < MIN_WIDTH_UM:
-        raise RecordError(name, f"unit width {record.unit_width_um} um is below the kit's minimum of {MIN_WIDTH_UM} um")
-    if record.unit_length_um < MIN_LENGTH_UM:
-        raise RecordError(name, f"unit length {record.unit_length_um} um is below the kit's minimum of {MIN_LENGTH_UM} um")
-    if record.unit_length_um > MAX_DEVICE_LENGTH_UM:
-        raise RecordError(name, f"unit length {record.unit_length_um} um is above {MAX_DEVICE_LENGTH_UM} um for one device (use series devices)")
-    if not (on_grid(record.unit_width_um) and on_grid(record.unit_length_um)):
-        raise RecordError(name, f"unit sizes must lie on the {GRID_UM} um grid")
+    for kind, device in record.kinds():
+        validate_device(name, kind, device)
 
-    # Array
-    if record.units not in (2, 4):
-        raise RecordError(name, f"units per device must be 2 or 4, not {record.units}")
-    total = record.units * len(record.devices)
-    if record.rows < 1 or total % record.rows or (total // record.rows) % 2 and record.rows % 2:
-        raise RecordError(name, f"{total} units do not fill {record.rows} rows symmetrically")
+    # One unit size tiles one array
+    units = {(device.unit_width_um, device.unit_length_um) for _, device in record.kinds()}
+    if len(units) > 1:
+        raise RecordError(name, "every device of a bank must use one unit width and length, so that the units tile one array")
     return record
 
 
-# Plan sizes
-PMOS_UNIT = dict(unit_width_um=4.0, unit_length_um=4.0)
-NMOS_UNIT = dict(unit_width_um=3.2, unit_length_um=10.0)
+# Bank sizes, from the size table of the sizing study
+PMOS_REFERENCE = Device(unit_width_um=2.0, unit_length_um=10.0, parallel=1, series=2)
+PMOS_COPY = Device(unit_width_um=2.0, unit_length_um=10.0, parallel=1, series=2)
+NMOS_REFERENCE = Device(unit_width_um=0.8, unit_length_um=8.75, parallel=1, series=8)
+NMOS_COPY = Device(unit_width_um=0.8, unit_length_um=8.75, parallel=1, series=8)
+BANK_SIZES = {
+    "p": dict(reference=PMOS_REFERENCE, copy=PMOS_COPY),
+    "n": dict(reference=NMOS_REFERENCE, copy=NMOS_COPY),
+}
 
 
 def mirror_records():
     """Every mirror of the library, mirror_p1 to mirror_p10 and mirror_n1 to mirror_n10"""
     records = []
-    for polarity, unit in (("p", PMOS_UNIT), ("n", NMOS_UNIT)):
+    for polarity in ("p", "n"):
         for copies in range(1, MAX_COPIES + 1):
-            records.append(Mirror(name=f"mirror_{polarity}{copies}", polarity=polarity, copies=copies, **unit))
+            records.append(Mirror(name=f"mirror_{polarity}{copies}", polarity=polarity, copies=copies,
+                                  **BANK_SIZES[polarity]))
     return records
 
 
@@ -121,18 +200,55 @@ def records_by_name():
     return {record.name: record for record in mirror_records()}
 
 
+# Records files
+DEVICE_FIELDS = tuple(field.name for field in fields(Device))
+MIRROR_FIELDS = ("name", "polarity", "copies", "kit")
+KIND_FIELDS = ("reference", "copy", "feed")
+
+
+def device_from_entry(name, kind, shared, given):
+    """Build one Device from the shared unit fields and the kind's own"""
+    if given is not None and not isinstance(given, dict):
+        raise RecordError(name, f"{kind} must be an object of unit fields")
+    values = dict(shared)
+    values.update(given or {})
+    unknown = sorted(set(values) - set(DEVICE_FIELDS))
+    if unknown:
+        raise RecordError(name, f"{kind} has unknown fields {', '.join(unknown)}")
+    missing = [field for field in ("unit_width_um", "unit_length_um") if field not in values]
+    if missing:
+        raise RecordError(name, f"{kind} device: no {' or '.join(missing)} given")
+    return Device(**values)
+
+
+def record_from_entry(entry, source):
+    """Build a Mirror from one JSON object
+
+    Unit fields at the top level (unit_width_um, unit_length_um, parallel,
+    series) size every device. The objects reference, copy and feed override
+    them for one kind.
+    """
+    if not isinstance(entry, dict):
+        raise RecordError(str(source), "each record is a JSON object")
+    name = entry.get("name", str(source))
+    unknown = sorted(set(entry) - set(MIRROR_FIELDS) - set(DEVICE_FIELDS) - set(KIND_FIELDS))
+    if unknown:
+        raise RecordError(name, f"unknown fields {', '.join(unknown)}")
+    missing = [field for field in ("name", "polarity", "copies") if field not in entry]
+    if missing:
+        raise RecordError(name, f"no {', '.join(missing)} given")
+    shared = {key: entry[key] for key in DEVICE_FIELDS if key in entry}
+    sizes = {kind: device_from_entry(name, kind, shared, entry.get(kind)) for kind in ("reference", "copy")}
+    if "feed" in entry:
+        sizes["feed"] = device_from_entry(name, "feed", shared, entry["feed"])
+    mirror = {key: entry[key] for key in MIRROR_FIELDS if key in entry}
+    return Mirror(**mirror, **sizes)
+
+
 def load_records(path):
     """Read mirror records from a JSON list, as the generators' --records option gives"""
-    import json
-
     with open(path, encoding="utf-8") as handle:
         entries = json.load(handle)
     if not isinstance(entries, list):
         raise RecordError(str(path), "a records file holds a JSON list of records")
-    records = []
-    for entry in entries:
-        try:
-            records.append(Mirror(**entry))
-        except TypeError as error:
-            raise RecordError(entry.get("name", str(path)), f"unreadable record ({error})") from None
-    return records
+    return [record_from_entry(entry, path) for entry in entries]

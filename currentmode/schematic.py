@@ -35,8 +35,12 @@ def micro(value_um):
     return h.Prefixed(number=Decimal(repr(float(value_um))), prefix=h.Prefix.MICRO)
 
 
-def unit_name(device, unit):
-    return f"{device}_U{unit}"
+def unit_name(device, chain, index):
+    return f"{device}_P{chain}_S{index}"
+
+
+def inner_name(device, chain, index):
+    return f"{device}_P{chain}_N{index}"
 
 
 def mirror_module(record):
@@ -53,14 +57,22 @@ def mirror_module(record):
         nets[port] = module.add(h.Port(name=port))
     gate, supply = nets["IN"], nets[record.supply]
 
-    # Place unit devices, each with its own drain
+    # Chain unit devices from the supply to each device's drain
     kit_device = KIT_DEVICES[record.model]
-    size = IhpMosParams(w=micro(record.unit_width_um), l=micro(record.unit_length_um), ng=1)
     for device in record.devices:
-        for unit in range(1, record.units + 1):
-            instance = kit_device(size)(d=nets[device], g=gate, s=supply, b=supply)
-            module.add(instance, name=unit_name(device, unit))
+        size = record.size(device)
+        params = IhpMosParams(w=micro(size.unit_width_um), l=micro(size.unit_length_um), ng=1)
+        for chain in range(1, size.parallel + 1):
+            inner = [module.add(h.Signal(name=inner_name(device, chain, index))) for index in range(1, size.series)]
+            nodes = [supply] + inner + [nets[device]]
+            for index in range(1, size.series + 1):
+                instance = kit_device(params)(d=nodes[index], g=gate, s=nodes[index - 1], b=supply)
+                module.add(instance, name=unit_name(device, chain, index))
     return module
+
+
+def unit_count(record):
+    return sum(record.size(device).units for device in record.devices)
 
 
 def netlist_text(record):
@@ -70,7 +82,7 @@ def netlist_text(record):
     lines = buffer.getvalue().splitlines()
 
     # Take m off every instance
-    expected = record.units * len(record.devices)
+    expected = unit_count(record)
     found = 0
     for index, line in enumerate(lines):
         if line.startswith("+ w="):
@@ -88,13 +100,11 @@ def netlist_text(record):
     body = lines[next(index for index, line in enumerate(lines) if line.upper().startswith(".SUBCKT")):]
     copies = "copy" if record.copies == 1 else "copies"
     kind = "PMOS" if record.polarity == "p" else "NMOS"
-    header = [
-        f"* {record.name}",
-        f"* {kind} mirror with {record.copies} {copies}, {record.units} units of "
-        f"W {record.unit_width_um} um L {record.unit_length_um} um per device",
-        "* Written by currentmode.schematic with hdl21 and ihp-hdl21",
-        "",
-    ]
+    header = [f"* {record.name}", f"* {kind} mirror with {record.copies} {copies}"]
+    for name, size in record.kinds():
+        header.append(f"* {name}: {size.parallel} in parallel x {size.series} in series of "
+                      f"W {size.unit_width_um} um L {size.unit_length_um} um")
+    header += ["* Written by currentmode.schematic with hdl21 and ihp-hdl21", ""]
     return "\n".join(header + body).rstrip() + "\n"
 
 
@@ -172,7 +182,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     for record in records:
         path = write_netlist(record, folder)
-        count = record.units * len(record.devices)
+        count = unit_count(record)
         print(f"{record.name}: {count} unit devices, wrote {path}", flush=True)
 
     seconds = time.perf_counter() - start

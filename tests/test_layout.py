@@ -1,7 +1,7 @@
 """Mirror layout tests"""
 
+import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +16,18 @@ sys.path.insert(0, str(ROOT))
 from currentmode import records  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 GRID_NM = 5
+BAD_CASES = sorted(path.stem for path in CASES.glob("bad_*.json"))
+
+# A bank whose reference and feed copy are larger than its copies
+VARIANT = {
+    "name": "mirror_variant", "polarity": "n", "copies": 3,
+    "unit_width_um": 1.2, "unit_length_um": 9.0, "series": 6,
+    "reference": {"parallel": 2, "series": 6}, "feed": {"parallel": 2, "series": 3},
+}
+
+
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
 def run_layout(out, *arguments, environment=None):
@@ -26,6 +36,15 @@ def run_layout(out, *arguments, environment=None):
     if environment is None:
         environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
     return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=300)
+
+
+def test_missing_pcell_library_stops_layout(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
+    result = run_layout(tmp_path, "-rd", "cell=mirror_p1", environment=environment)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "KLAYOUT_PATH" in result.stdout
+    assert not list(tmp_path.glob("*.gds"))
 
 
 @pytest.fixture(scope="module")
@@ -37,83 +56,165 @@ def layouts(tmp_path_factory):
     return out
 
 
-def device_gates(path):
-    """Return each labelled device's gate centres, traced from its Metal2 track"""
+def extract(path):
+    """Extract the transistors and nets of one layout from its drawn layers
+
+    Returns the top cell's name and a list of (source, gate, drain, W um,
+    L um, gate centre in nm) for every transistor, nets named by their labels.
+    """
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
-    def region(layer, datatype):
-        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+    def layer(spec, name):
+        return l2n.make_layer(layout.layer(*spec), name)
 
-    metal2, via1, metal1 = region(10, 0), region(19, 0), region(8, 0)
-    activ, gatpoly = region(1, 0), region(5, 0)
-    activ_pieces = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    # Layers and devices
+    activ, poly, cont = layer((1, 0), "activ"), layer((5, 0), "poly"), layer((6, 0), "cont")
+    metal1, via1, metal2 = layer((8, 0), "metal1"), layer((19, 0), "via1"), layer((10, 0), "metal2")
+    via2, metal3 = layer((29, 0), "via2"), layer((30, 0), "metal3")
+    metal1_text = l2n.make_text_layer(layout.layer(8, 25), "metal1_text")
+    metal3_text = l2n.make_text_layer(layout.layer(30, 25), "metal3_text")
+    gate, diffusion = activ & poly, activ - poly
+    l2n.register(gate, "gate")
+    l2n.register(diffusion, "diffusion")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": poly})
 
-    gates = {}
-    texts = top.begin_shapes_rec(layout.layer(10, 25))
-    while not texts.at_end():
-        shape = texts.shape()
-        if shape.is_text():
-            label = shape.text.string
-            point = texts.trans() * shape.text.trans.disp
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            track = metal2.interacting(probe)
-            drains = metal1.interacting(via1 & track)
-            units = activ_pieces.interacting(drains)
-            gates[label] = [polygon.bbox().center() for polygon in (units & gatpoly).each()]
-        texts.next()
-    assert activ, f"{path} holds no Activ"
-    return gates
+    # Connectivity
+    conductors = (diffusion, poly, cont, metal1, via1, metal2, via2, metal3)
+    for conductor in conductors:
+        l2n.connect(conductor)
+    for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal1), (metal1, via1), (via1, metal2),
+                         (metal2, via2), (via2, metal3), (metal3, metal3_text), (metal1, metal1_text)):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
 
-
-def test_every_device_centred(layouts):
-    for record in records.mirror_records():
-        gates = device_gates(layouts / f"{record.name}.gds")
-        print(f"{record.name}: {', '.join(f'{name} {len(points)}' for name, points in gates.items())}")
-        assert sorted(gates) == sorted(record.devices)
-        every = [point for points in gates.values() for point in points]
-        xs = [point.x for point in every]
-        ys = [point.y for point in every]
-        centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
-        for name, points in gates.items():
-            assert len(points) == record.units, f"{record.name} {name} has {len(points)} units"
-            x = sum(point.x for point in points) / len(points)
-            y = sum(point.y for point in points) / len(points)
-            assert abs(x - centre[0]) <= GRID_NM and abs(y - centre[1]) <= GRID_NM, \
-                f"{record.name} {name} centroid ({x}, {y}) nm is off the centre {centre}"
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    devices = []
+    for device in circuit.each_device():
+        source, gate_net, drain = (device.net_for_terminal(index).expanded_name() for index in range(3))
+        centre = device.trans.disp
+        devices.append((source, gate_net, drain, device.parameter("W"), device.parameter("L"),
+                        (round(centre.x * 1000), round(centre.y * 1000))))
+    return top.name, devices
 
 
-def test_hand_computed_centroid(layouts):
-    # mirror_p1 has two devices of four units in two rows of four columns (0 1 1 0).
-    # The column pitch is the 4.68 um unit Activ plus a 1.2 um gap, so the gate
-    # centres lie at 2.34 + 5.88 c um and either device's columns 0 and 3 (or 1
-    # and 2) average to 11.16 um. The bottom row's gates are centred at 2.0 um.
-    # The top row starts above two tracks (4.0 + 0.9 + 0.17 + 0.74 + 0.17 + 0.9
-    # = 6.88 um), so its gates are centred at 8.88 um and the mean is 5.44 um.
-    gates = device_gates(layouts / "mirror_p1.gds")
-    for name in ("IN", "OUT1"):
-        points = gates[name]
-        x = sum(point.x for point in points) / len(points)
-        y = sum(point.y for point in points) / len(points)
-        assert (x, y) == (11160, 5440), f"{name} centroid ({x}, {y}) nm"
+def device_units(record, devices):
+    """Trace each device's units from its pin through its chains to the supply"""
+    supply = record.supply
+    pins = set(record.ports)
+    units = [device for device in devices if device[0] != device[2]]
+    traced = {}
+    for name in record.devices:
+        found, frontier, seen = [], [name], {name}
+        while frontier:
+            net = frontier.pop()
+            for unit in units:
+                if net not in (unit[0], unit[2]) or unit in found:
+                    continue
+                found.append(unit)
+                other = unit[2] if unit[0] == net else unit[0]
+                if other != supply and other not in seen:
+                    assert other not in pins, f"{record.name}: {name} reaches pin {other}"
+                    seen.add(other)
+                    frontier.append(other)
+        traced[name] = (found, seen - {name})
+    return traced, units
 
 
-def test_layout_without_pcell_library(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    result = run_layout(tmp_path, "-rd", "cell=mirror_p1", environment=environment)
+def check_layout(path, record):
+    """Check devices, chains, sizes and centroids of one built layout"""
+    top, devices = extract(path)
+    assert top == record.name
+    traced, units = device_units(record, devices)
+    total = sum(record.size(name).units for name in record.devices)
+    assert len(units) == total, f"{record.name}: {len(units)} unit transistors, not {total}"
+
+    # Array centre from every unit gate
+    xs = [unit[5][0] for unit in units]
+    ys = [unit[5][1] for unit in units]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+
+    summary = []
+    for name, (found, inner) in traced.items():
+        size = record.size(name)
+
+        # Units, sizes and gate net
+        assert len(found) == size.units, f"{record.name} {name}: {len(found)} units, not {size.units}"
+        for source, gate, drain, width, length, _ in found:
+            assert gate == "IN", f"{record.name} {name}: a unit's gate is on {gate}"
+            assert width == pytest.approx(size.unit_width_um) and length == pytest.approx(size.unit_length_um), \
+                f"{record.name} {name}: unit W {width} L {length}"
+
+        # Chains: inner nodes join two units each, and every chain has the series count
+        assert len(inner) == size.parallel * (size.series - 1), f"{record.name} {name}: {len(inner)} inner nodes"
+        for net in inner:
+            touching = sum((unit[0] == net) + (unit[2] == net) for unit in units)
+            assert touching == 2, f"{record.name} {name}: inner node {net} touches {touching} diffusions"
+        on_drain = sum((unit[0] == name) + (unit[2] == name) for unit in found)
+        on_supply = sum((unit[0] == record.supply) + (unit[2] == record.supply) for unit in found)
+        assert on_drain == size.parallel and on_supply == size.parallel, f"{record.name} {name}: chain ends"
+
+        # Centroid of every unit, series units included
+        x = sum(unit[5][0] for unit in found) / len(found)
+        y = sum(unit[5][1] for unit in found) / len(found)
+        assert abs(x - centre[0]) <= GRID_NM and abs(y - centre[1]) <= GRID_NM, \
+            f"{record.name} {name} centroid ({x}, {y}) nm is off the centre {centre}"
+        summary.append(f"{name} {len(found)}")
+    print(f"{record.name}: {', '.join(summary)} units, centre {centre}")
+
+
+@pytest.mark.parametrize("record", records.mirror_records(), ids=lambda record: record.name)
+def test_every_device_centred(layouts, record):
+    check_layout(layouts / f"{record.name}.gds", record)
+
+
+def test_variant_sizes(tmp_path):
+    # Draw a bank whose reference and feed copy take more units than the copies
+    path = tmp_path / "variant.json"
+    path.write_text(json.dumps([VARIANT]), encoding="utf-8")
+    result = run_layout(tmp_path, "-rd", f"records={path}")
     print(result.stdout)
-    assert result.returncode != 0
-    assert "KLAYOUT_PATH" in result.stdout
-    assert not list(tmp_path.glob("*.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    check_layout(tmp_path / "mirror_variant.gds", records.load_records(path)[0])
 
 
-@pytest.mark.parametrize("case", ["bad_copies_zero", "bad_copies_eleven", "bad_width_narrow", "bad_length_long", "bad_kit_nokit"])
+# A one-copy PMOS bank at fixed sizes for the hand calculation
+HAND = {"name": "mirror_hand", "polarity": "p", "copies": 1, "unit_width_um": 1.8, "unit_length_um": 9.0, "series": 2}
+
+
+def test_hand_computed_centroid(tmp_path):
+    # The bank is one column of four rows. Each unit gate is 9 um long from
+    # x = 0, so every gate centre lies at x = 4.5 um. The rows are 1.8 um wide
+    # at a pitch of 2.1 um from y = 0, so the gate centres lie at 0.9, 3.0, 5.1
+    # and 7.2 um. The reference fills the two middle rows and OUT1 the two
+    # outer rows, and both average to (4.5, 4.05) um.
+    path = tmp_path / "hand.json"
+    path.write_text(json.dumps([HAND]), encoding="utf-8")
+    result = run_layout(tmp_path, "-rd", f"records={path}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, devices = extract(tmp_path / "mirror_hand.gds")
+    traced, _ = device_units(records.load_records(path)[0], devices)
+    expected = {"IN": [(4500, 3000), (4500, 5100)], "OUT1": [(4500, 900), (4500, 7200)]}
+    for name, points in expected.items():
+        found = sorted(unit[5] for unit in traced[name][0])
+        print(f"{name}: gate centres {found} nm")
+        assert found == points, f"{name} gate centres {found}"
+        x = sum(point[0] for point in found) / 2
+        y = sum(point[1] for point in found) / 2
+        assert (x, y) == (4500, 4050)
+
+
+def test_every_bad_case_is_tested():
+    assert BAD_CASES, f"no bad cases in {CASES}"
+
+
+@pytest.mark.parametrize("case", BAD_CASES)
 def test_bad_record_stops_layout(tmp_path, case):
     path = CASES / f"{case}.json"
-    assert path.is_file(), f"missing test case {path}"
     result = run_layout(tmp_path, "-rd", f"records={path}")
     print(result.stdout)
     assert result.returncode != 0
-    assert "record " in result.stdout and "ERROR" in result.stdout
+    assert f"record {case}: " in result.stdout and "ERROR" in result.stdout
     assert not list(tmp_path.glob("*.gds"))

@@ -24,9 +24,14 @@ def write_netlists(folder):
     for record in table.mirror_records():
         lines = [f".subckt {record.name} {' '.join(record.ports)}"]
         for device in record.devices:
-            for unit in range(record.units):
-                lines.append(f"X{device}_{unit} {device} IN {record.supply} {record.supply} {record.model} "
-                             f"w={record.unit_width_um}u l={record.unit_length_um}u ng=1")
+            size = record.size(device)
+
+            # Write each parallel chain of series units with its own inner nodes
+            for chain in range(size.parallel):
+                nodes = [device] + [f"{device}_{chain}_{unit}" for unit in range(1, size.series)] + [record.supply]
+                for unit in range(size.series):
+                    lines.append(f"X{device}_{chain}_{unit} {nodes[unit]} IN {nodes[unit + 1]} {record.supply} "
+                                 f"{record.model} w={size.unit_width_um}u l={size.unit_length_um}u ng=1")
         lines.append(".ends")
         (folder / f"{record.name}.spice").write_text("\n".join(lines) + "\n")
     return folder

@@ -1,5 +1,6 @@
 """Mirror schematic generator tests"""
 
+import json
 import re
 import subprocess
 import sys
@@ -19,9 +20,19 @@ RECORDS = records.mirror_records()
 BAD_CASES = {
     "bad_copies_zero": ("bad_copies_zero", "copies must be 1 to 10, not 0"),
     "bad_copies_eleven": ("bad_copies_eleven", "copies must be 1 to 10, not 11"),
-    "bad_width_narrow": ("bad_width_narrow", "unit width 0.1 um is below the kit's minimum of 0.15 um"),
-    "bad_length_long": ("bad_length_long", "unit length 12.0 um is above 10.0 um for one device"),
+    "bad_width_narrow": ("bad_width_narrow", "copy device: unit width 0.145 um is below the kit's minimum of 0.15 um"),
+    "bad_length_long": ("bad_length_long", "reference device: unit length 10.005 um is above 10.0 um for one unit"),
     "bad_kit_nokit": ("bad_kit_nokit", "kit 'nokit' is not on this machine"),
+    "bad_series_zero": ("bad_series_zero", "copy device: units in series must be at least 1, not 0"),
+    "bad_series_odd": ("bad_series_odd", "reference device: 1 in parallel and 3 in series give an odd unit count"),
+    "bad_unit_mixed": ("bad_unit_mixed", "every device of a bank must use one unit width and length"),
+}
+
+# A bank whose reference and feed copy are larger than its copies
+VARIANT = {
+    "name": "mirror_variant", "polarity": "n", "copies": 3,
+    "unit_width_um": 1.2, "unit_length_um": 9.0, "series": 6,
+    "reference": {"parallel": 2, "series": 6}, "feed": {"parallel": 2, "series": 3},
 }
 
 
@@ -96,6 +107,47 @@ def test_run_reports_count_and_time(library):
     assert sorted(path.stem for path in out.glob("*.spice")) == sorted(record.name for record in RECORDS)
 
 
+def check_chains(path, record, instances):
+    """Check that every device is its record's chains of series units, from the supply to its drain"""
+    supply = record.supply
+    by_device = {}
+    for name, (nodes, model, values) in instances.items():
+        assert model == record.model, name
+        assert nodes[1] == "IN", f"{name}: gate on {nodes[1]}"
+        assert nodes[3] == supply, f"{name}: body on {nodes[3]}"
+        assert sorted(values) == ["l", "ng", "w"], name
+        assert values["ng"].strip("'") == "1", name
+        device = name[1:].rsplit("_P", 1)[0]
+        by_device.setdefault(device, []).append((name, nodes, values))
+    assert sorted(by_device) == sorted(record.devices), f"{path.name}: devices {sorted(by_device)}"
+
+    for device, units in by_device.items():
+        size = record.size(device)
+        assert len(units) == size.units, f"{device} has {len(units)} units, not {size.units}"
+        for name, nodes, values in units:
+            assert microns(values["w"]) == pytest.approx(size.unit_width_um), name
+            assert microns(values["l"]) == pytest.approx(size.unit_length_um), name
+
+        # Walk each chain from the drain to the supply
+        by_drain = {}
+        for name, nodes, values in units:
+            by_drain.setdefault(nodes[0], []).append((name, nodes[2]))
+        heads = by_drain.get(device, [])
+        assert len(heads) == size.parallel, f"{device}: {len(heads)} units on the drain, not {size.parallel}"
+        inner_seen = set()
+        for _, source in heads:
+            length = 1
+            while source != supply:
+                assert source not in (record.ports), f"{device}: chain passes through port {source}"
+                assert source not in inner_seen, f"{device}: node {source} is shared between chains"
+                inner_seen.add(source)
+                following = by_drain.get(source, [])
+                assert len(following) == 1, f"{device}: node {source} drives {len(following)} units"
+                source = following[0][1]
+                length += 1
+            assert length == size.series, f"{device}: a chain of {length} units, not {size.series}"
+
+
 @pytest.mark.parametrize("record", RECORDS, ids=[record.name for record in RECORDS])
 def test_netlist(library, record):
     out, _ = library
@@ -111,20 +163,51 @@ def test_netlist(library, record):
     # Check no multiplier anywhere
     assert not re.search(r"\b(m|mult)\s*=", text, re.IGNORECASE), f"{path.name} holds a multiplier"
 
-    # Check unit count per device
-    assert len(instances) == record.units * (record.copies + 1)
-    drains = [nodes[0] for nodes, _, _ in instances.values()]
-    for device in record.devices:
-        assert drains.count(device) == record.units, f"{device} has {drains.count(device)} units"
+    # Check every unit and chain
+    assert len(instances) == sum(record.size(device).units for device in record.devices)
+    check_chains(path, record, instances)
 
-    # Check each unit's nodes and size
-    for name, (nodes, model, values) in instances.items():
-        assert model == record.model, name
-        assert nodes[1:] == ["IN", record.supply, record.supply], name
-        assert sorted(values) == ["l", "ng", "w"], name
-        assert microns(values["w"]) == pytest.approx(record.unit_width_um), name
-        assert microns(values["l"]) == pytest.approx(record.unit_length_um), name
-        assert values["ng"].strip("'") == "1", name
+
+def test_variant_sizes(tmp_path):
+    # Write a record whose reference and feed differ from the copies
+    path = tmp_path / "variant.json"
+    path.write_text(json.dumps([VARIANT]), encoding="utf-8")
+    result = generate(tmp_path, "--records", str(path))
+    assert result.returncode == 0, result.stderr
+    record = records.load_records(path)[0]
+    netlist = tmp_path / "mirror_variant.spice"
+    _, instances = read_netlist(netlist)
+
+    # Hand count: reference 2 x 6, copies 1 x 6 twice, feed 2 x 3
+    assert len(instances) == 12 + 6 + 6 + 6
+    assert record.size("OUT3").series == 3 and record.size("OUT3").parallel == 2
+    check_chains(netlist, record, instances)
+
+
+def test_records_follow_size_table():
+    from currentmode import sizing
+
+    # Compare each bank kind with the sizing study's table
+    pairs = (("PMOS reference", "p", "reference"), ("PMOS copy", "p", "copy"), ("feed copy", "p", "copy"),
+             ("NMOS reference", "n", "reference"), ("NMOS copy", "n", "copy"))
+    for kind, polarity, field in pairs:
+        study = sizing.table_device(kind)
+        record = records.BANK_SIZES[polarity][field]
+        print(f"{kind}: study W {study.width_um * study.parallel} L {study.length_um} in {study.series}, "
+              f"record W {record.width_um} L {record.length_um} in {record.series}")
+        assert record.width_um == pytest.approx(study.width_um * study.parallel), kind
+        assert record.length_um == pytest.approx(study.length_um), kind
+        assert record.series == study.series, kind
+
+
+def test_gate_area_by_hand():
+    # Two devices of six 1.2 x 9 um units, and a reference of 2 x 4 such units
+    unit = records.Device(unit_width_um=1.2, unit_length_um=9.0, series=6)
+    plain = records.Mirror(name="hand", polarity="n", copies=1, reference=unit, copy=unit)
+    assert plain.gate_area_um2 == pytest.approx(2 * 6 * 1.2 * 9.0)
+    large = records.Mirror(name="hand", polarity="n", copies=1, copy=unit,
+                           reference=records.Device(unit_width_um=1.2, unit_length_um=9.0, parallel=2, series=4))
+    assert large.gate_area_um2 == pytest.approx(8 * 10.8 + 6 * 10.8)
 
 
 def test_named_cells_only(tmp_path):

@@ -1,0 +1,85 @@
+"""ngspice run helpers"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# Kit files
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICE_INIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+# Log patterns; an index past a vector's end only warns, and then reads a wrong value
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unknown subckt|could not find|unable to open|cannot open|transient op|"
+                   r"upper limit \d+ should be", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """A run or a log that gives no usable values"""
+
+
+def read_values(text, names, error=SpiceError):
+    """Return {name: value} for every expected name in an ngspice log
+
+    An error line, a name printed twice, a value that is no finite number, or a
+    missing name raises the given error class.
+    """
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise error(f"ngspice reported: {errors[0]}")
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise error(f"{name} was printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise error(f"{name} reads '{match[2]}', which is not a number") from None
+        if not math.isfinite(value):
+            raise error(f"{name} reads {match[2]}, which is not a finite number")
+        found[name] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise error(f"no value for {missing[0]} ({len(missing)} of {len(names)} missing)")
+    return {name: found[name.lower()] for name in names}
+
+
+def spice_environment():
+    """Environment for ngspice, with the start-up file beside the deck"""
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return environment
+
+
+def write_spice_init(folder, error=SpiceError):
+    """Copy the kit's start-up file into a run folder, keeping ngspice to one thread"""
+    if not SPICE_INIT.is_file():
+        raise error(f"the kit's start-up file {SPICE_INIT} is missing")
+    (Path(folder) / ".spiceinit").write_text(SPICE_INIT.read_text() + "\nset num_threads=1\nset numdgt=10\n")
+
+
+def run_deck(folder, text, names, error=SpiceError):
+    """Run one deck in its own folder and return its values, raising the given error class"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spice_init(folder, error)
+    (folder / "deck.sp").write_text(text)
+
+    # Run ngspice
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=spice_environment(),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise error(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    try:
+        return read_values(done.stdout, names, error)
+    except error as failure:
+        raise error(f"{failure}; see {folder / 'run.log'}") from None

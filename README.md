@@ -19,6 +19,10 @@ Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21,
 
 Run `make test` to run the tests and the guard ring check on every layout.
 
+Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
+
+Run `make area` after a sign-off run to print the gate area, cell area and gate density of every mirror from signoff's figures, and the sum over the tree's banks.
+
 ## Sign-off
 
 The project is signed off by `signoff run signoff/primitives.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows that stand in signoff/pending, and each of those rows gives its reason. .ci/run builds everything from source, runs both commands above and then the sign-off, and prints signoff/pending.
@@ -37,9 +41,11 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/records.py | one parameter record a cell, read by both generators |
 | currentmode/schematic.py | hdl21 schematic generator |
 | currentmode/layout.py | klayout.db layout generator, run under `klayout -zz` |
-| currentmode/pattern.py | common-centroid unit patterns |
+| currentmode/pattern.py | common-centroid placement of series units |
+| currentmode/sizing.py | the sizing study's size table, conditions and report |
+| currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
-| benches/ | ngspice testbenches and the per-copy characterisation |
+| benches/ | ngspice testbenches, the per-copy characterisation and the sizing sweeps |
 | signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheets, starting with doc/mirror.md |
+| doc/ | datasheets (doc/mirror.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |

@@ -4,14 +4,14 @@
 
 A mirror cell holds one reference device and N copies of it, with N from 1 to 10. mirror_pN is a PMOS bank that sources its copies from VDD, and mirror_nN is an NMOS bank that sinks them into VSS. Every copy is its own device with its own output pin, so LVS sees each copy apart and a fault on one copy cannot hide behind another.
 
-Each device is split into four unit devices. The units of all devices are dealt into a two-row common-centroid array, so that the centroid of every device lies at the centre of the array. A column of dummy units closes each end of both rows, a row of dummies lies beyond each source bus, and a closed tap ring surrounds the whole array. The ring is ntap in the NWell for PMOS and ptap for NMOS, and it is tied to the cell's supply pin.
+The devices are long and narrow, as the sizing study sets them (Sizing study, section Size table). Each device is a chain of series units, split into two halves that sit point-symmetrically about the centre of the array, so the centroid of every device lies at the centre. Units of one half abut on their uncontacted inner diffusion, and the two halves are joined in metal. Neighbouring halves share a contacted diffusion where their nets match. Narrow dummy columns close each unit row, dummy rows with their own shorted poly lie above and below, and a closed tap ring surrounds the array. The ring is four bars of the kit's ntap1 PCell in the NWell for PMOS and of its ptap1 PCell for NMOS, tied to the cell's supply pin. The copy tracks run over the devices on Metal2 and Metal3.
 
-| Cell | Unit device | Units a device | Device area | Gate line |
-|---|---|---|---|---|
-| mirror_p1 to mirror_p10 | sg13_lv_pmos, W 4 um, L 4 um | 4 in parallel | 64 um2 | reference drain, diode connected |
-| mirror_n1 to mirror_n10 | sg13_lv_nmos, W 3.2 um, L 10 um | 4 in parallel | 128 um2 | reference drain, diode connected |
+| Cell | Device | Unit | Units a device | W/L | Gate area a device |
+|---|---|---|---|---|---|
+| mirror_p1 to mirror_p10 | sg13_lv_pmos | W 2 um, L 10 um | 2 in series | 0.1 | 40 um2 |
+| mirror_n1 to mirror_n10 | sg13_lv_nmos | W 0.8 um, L 8.75 um | 8 in series | 0.0114 | 56 um2 |
 
-These are the first sizes of the plan. The sizing study of the next release replaces them with long, narrow devices in series units.
+The unit transistors are drawn from the kit's layers rather than its PCells, because a PCell contacts every diffusion and so cannot draw series units that share an uncontacted inner node. The guard ring uses the kit's PCells, and the layout step stops with an error when they are not loaded.
 
 ## Ports
 
@@ -22,11 +22,11 @@ These are the first sizes of the plan. The sizing study of the next release repl
 | VDD | supply | source and NWell of mirror_pN, and its ntap ring |
 | VSS | supply | source and substrate of mirror_nN, and its ptap ring |
 
-A PMOS cell has no VSS pin and an NMOS cell has no VDD pin. Pins are labelled on Metal2 (IN and the outputs) and Metal1 (the supply) in the top cell.
+A PMOS cell has no VSS pin and an NMOS cell has no VDD pin. IN and the outputs are labelled on Metal3 at the top edge of the cell, and the supply on Metal1 on the bottom bar of the ring.
 
 ## Generating a mirror
 
-You build all 20 cells with `make`. It writes build/spice/CELL.spice with the hdl21 generator and build/gds/CELL.gds with the klayout.db generator, and both read the same record from currentmode/records.py.
+You build all 20 cells with `make`. It writes build/spice/CELL.spice with the hdl21 generator and build/gds/CELL.gds with the klayout.db generator, and both read the same record from currentmode/records.py. The schematic writes every series chain as repeated instances with their own inner nodes.
 
 To build one size only, name the cell.
 
@@ -35,10 +35,12 @@ To build one size only, name the cell.
 klayout -zz -r currentmode/layout.py -rd out=build/gds -rd cell=mirror_p7
 ```
 
-To build a size or polarity that the library does not list, write the records as a JSON list and pass the file to both generators. Each entry takes the fields of the Mirror record (name, polarity, copies, unit_width_um, unit_length_um, and optionally units, rows and kit).
+To build a size that the library does not list, write the records as a JSON list and pass the file to both generators. The unit fields at the top level (unit_width_um, unit_length_um, parallel and series) size every device, and the objects reference, copy and feed change them for one kind. A feed gives the last copy its own size.
 
 ```
-[{"name": "mirror_p6_long", "polarity": "p", "copies": 6, "unit_width_um": 2.0, "unit_length_um": 8.0}]
+[{"name": "mirror_n3_big_reference", "polarity": "n", "copies": 3,
+  "unit_width_um": 1.2, "unit_length_um": 9.0, "series": 6,
+  "reference": {"parallel": 2, "series": 6}}]
 ```
 
 ```
@@ -46,7 +48,7 @@ To build a size or polarity that the library does not list, write the records as
 klayout -zz -r currentmode/layout.py -rd out=build/gds -rd records=my_mirrors.json
 ```
 
-Both generators check every record before they write anything. A record that breaks a rule stops the build with a message that names the record and the rule, and no file is written for it. The rules are 1 to 10 copies, a unit width of at least 0.15 um, a unit length of 0.13 to 10 um on the 5 nm grid, 2 or 4 units a device, and a kit that is on this machine.
+Both generators check every record before they write anything. A record that breaks a rule stops the build with a message that names the record, the device kind and the rule, and no file is written for it. The rules are 1 to 10 copies, a unit width of at least 0.15 um, a unit length of 0.13 to 10 um on the 5 nm grid, at least one unit in series and in parallel, an even number of units a device, one unit size for the whole bank, and a kit that is on this machine.
 
 ## Sign-off figures
 
@@ -54,46 +56,46 @@ The figures below come from `signoff run signoff/primitives.toml` on the extract
 
 | Row | typ | slow | fast | Specification's limit | Status |
 |---|---|---|---|---|---|
-| p_copy1 to p_copy10, largest mean and 3 sigma | 1.12 nA | 1.49 nA | 1.44 nA | -3 to 3 nA | met |
-| n_copy1 to n_copy10, largest mean and 3 sigma | 10.18 nA | 28.18 nA | 9.82 nA | -3 to 3 nA | missed |
-| p_settling, slowest copy to 5 % after 15 to 35 nA | 5.76 us | 7.87 us | 4.57 us | 5 us (stretch) | missed |
-| n_settling, slowest copy to 5 % after 15 to 35 nA | 8.06 us | 6.44 us | 6.47 us | 5 us (stretch) | missed |
+| p_copy1 to p_copy10, largest mean and 3 sigma | 0.80 nA | 0.69 nA | 0.97 nA | -3 to 3 nA | met |
+| n_copy1 to n_copy10, largest mean and 3 sigma | 1.13 nA | 1.02 nA | 1.20 nA | -3 to 3 nA | met |
+| p_settling, slowest copy to 5 % after 15 to 35 nA | 13.30 us | 15.50 us | 11.94 us | 5 us (stretch) | missed |
+| n_settling, slowest copy to 5 % after 15 to 35 nA | 25.91 us | 33.69 us | 21.79 us | 5 us (stretch) | missed |
 
-The PMOS bank meets its rows with more than half the margin left. The NMOS bank misses by a wide margin. With four 3.2 / 10 um units in parallel (W/L 1.28), the reference's gate and drain sit at 0.097 V at typ and 0.036 V at ss 125 C, so the reference is close to triode while each copy sits at 0.6 V. The copies then carry 8 nA more than the reference at typ and 26 nA more at slow. The fix is the sizing study's W/L of 0.025 or less and drain voltage matching, and the rows stand in signoff/pending until then. Both banks also miss the stretch settling row, because a plain diode at 25 nA charges a gate line of about 2.5 pF. The gate buffer is the planned fix.
+Both banks meet their copy rows with more than half the margin left. The NMOS reference now sits at 0.29 to 0.31 V at 25 nA, so a copy at 0.6 V carries only 0.26 to 0.37 nA more than the reference at slow. That is still at or above the plan's systematic budget of 0.3 nA, so drain voltage matching is still planned. Both banks miss the stretch settling row by a wide margin, because a plain diode at 25 nA charges a gate line of 2.4 pF (PMOS) or 3.9 pF (NMOS). The gate buffer is the planned fix, and the rows stand in signoff/pending until then.
 
 ## Area
 
-The areas are signoff's figures of the same run.
+The areas are signoff's figures of the same run, as `make area` prints them. The gate area counts every unit of the reference and the copies.
 
-| Copies | mirror_pN (um2) | mirror_nN (um2) |
-|---|---|---|
-| 1 | 1213.5 | 1942.2 |
-| 2 | 1607.6 | 2630.7 |
-| 3 | 2019.0 | 3354.3 |
-| 4 | 2447.8 | 4113.1 |
-| 5 | 2894.0 | 4907.1 |
-| 6 | 3357.7 | 5736.2 |
-| 7 | 3838.7 | 6600.5 |
-| 8 | 4337.2 | 7499.9 |
-| 9 | 4853.0 | 8434.5 |
-| 10 | 5386.3 | 9404.3 |
+| Copies | mirror_pN gate (um2) | mirror_pN cell (um2) | mirror_nN gate (um2) | mirror_nN cell (um2) |
+|---|---|---|---|---|
+| 1 | 80 | 245.7 | 112 | 397.0 |
+| 2 | 120 | 322.4 | 168 | 490.0 |
+| 3 | 160 | 399.2 | 224 | 583.0 |
+| 4 | 200 | 469.5 | 280 | 676.1 |
+| 5 | 240 | 532.9 | 336 | 769.1 |
+| 6 | 280 | 596.3 | 392 | 862.1 |
+| 7 | 320 | 659.8 | 448 | 955.1 |
+| 8 | 360 | 723.2 | 504 | 1048.1 |
+| 9 | 400 | 786.6 | 560 | 1141.1 |
+| 10 | 440 | 850.0 | 616 | 1234.2 |
 
-The gate takes 13 % of mirror_p10 (704 of 5,386 um2). The dense banks of the next release must bring this up.
+The tree's banks (mirror_p4 four times, mirror_p3 three times, mirror_p2 once, mirror_n1 and mirror_n2 three times each, and mirror_n3 once) hold 2,464 um2 of gate in 6,642 um2 of cells, a gate density of 37 %, against the plan's share of 1.0e4 um2. The plan counts sixteen banks, but that list holds fifteen, because IN1 has no NMOS bank. Each bank keeps its own ring, so no shared bank array is needed.
 
 ## Checks against hand calculation
 
-You can check the random part of the copy error with the weak-inversion formula sigma(dI/I) = (gm/Id) AVt sqrt(2) / sqrt(W L). A diode of four 4 / 4 um PMOS units at 25 nA has gm/Id of 31.2 1/V at typ and 40.4 1/V at fast. The deck benches/mirror_gm.sp gives these figures from a 1 % current step about 25 nA, run once on the tt models at 27 C and once on the ff models at -40 C. With the PMOS AVt of 2.2 mV um from the budget table of Current-mode MIN/MAX tree on IHP SG13G2 (section Budgets) and W L of 64 um2, the formula gives 0.30 nA at typ and 0.39 nA at fast. The per-copy table below gives 0.24 to 0.32 nA at typ and 0.31 to 0.42 nA at fast for mirror_p10, which agrees within 25 %. The NMOS sigma (0.46 to 0.61 nA at typ) is larger than the formula's 0.40 nA, as expected for a reference so close to triode.
+You can check the random part of the copy error with the weak-inversion formula sigma(dI) = 25 nA x (gm/Id) AVt sqrt(2) / sqrt(W L). The sizing study's sweep gives gm/Id at 25 nA of 18.9 1/V at typ and 22.7 1/V at fast for the PMOS device, and 14.5 and 18.2 1/V for the NMOS device. With the AVt of 2.2 and 3.9 mV um from the budget table of Current-mode MIN/MAX tree on IHP SG13G2 (section Budgets), the formula gives 0.23 and 0.28 nA for the PMOS copy and 0.27 and 0.34 nA for the NMOS copy. The per-copy table below gives 0.21 to 0.27 and 0.26 to 0.33 nA for mirror_p10, and 0.25 to 0.32 and 0.31 to 0.41 nA for mirror_n10, at typ and fast.
 
-The per-copy table is also a second simulation of the sign-off row. For copy 1 of mirror_p10 at slow, signoff read a mean of 0.756 nA and a sigma of 0.233 nA with its own seeds, and the table reads 0.749 and 0.191 nA with seeds 1 to 40. The means agree within 1 %, and the sigmas within the spread of a 40-sample estimate.
+The per-copy table is also a second simulation of the sign-off rows. For copy 1 of mirror_n10 at slow, signoff read a mean of 0.29 nA and a sigma of 0.18 nA with its own seeds, and the table reads 0.37 and 0.24 nA with the seeds 1 to 40. For copy 1 of mirror_p10 at fast, signoff read -0.03 and 0.28 nA, and the table -0.10 and 0.26 nA. The differences lie within the spread of 40-sample estimates.
 
-A first-order estimate of the PMOS settling time takes the gate line as 11 devices of 64 um2 at the Cgg of 3.5 fF/um2 from the same table, which is 2.5 pF, against gm of 0.80 uS at 35 nA at slow (gm/Id of 22.8 1/V from benches/mirror_gm.sp on the ss models at 125 C). That gives a time constant of 3.1 us, and the 20 nA step comes within 5 % of 35 nA after ln(20 / 1.75) = 2.44 time constants, or 7.5 us. Signoff measured 7.87 us.
+A first-order estimate of the settling time takes the gate line as the sum of the devices' Cgg at 25 nA at slow from the sizing study, 2.44 pF for mirror_p10 and 3.87 pF for mirror_n10, against the reference's gm at 25 nA, the middle of the step (0.37 and 0.27 uS). That gives time constants of 6.5 and 14.3 us, and the 20 nA step comes within 5 % of 35 nA after ln(20 / 1.75) = 2.44 time constants, or 15.9 and 34.9 us. Signoff measured 15.5 and 33.7 us.
 
 ## Per-copy table
 
-The table gives the mean and sigma of every copy of every mirror size on the extracted netlists (`signoff extract signoff/primitives.toml`), with 40 mismatch samples at each corner and the seeds 1 to 40. It was produced by this command.
+The table gives the mean and sigma of every copy of every mirror size on the extracted netlists (`signoff extract signoff/primitives.toml`), with 40 mismatch samples at each corner and the seeds 1 to 40. It was produced by this command on the cells of this release.
 
 ```
-python3 benches/mirror_table.py --netlists build/extracted --jobs 2 --out build/mirror_table_extracted.md
+python3 benches/mirror_table.py --netlists build/extracted --jobs 1 --out build/mirror_table_extracted.md
 ```
 
 Each copy's error is its current minus the reference current, in nA, with the reference at 25 nA and every copy held at 0.6 V. A positive error means that the copy carries more than the reference. Each corner has 40 mismatch samples with the seeds 1 to 40, and sigma is the sample standard deviation. Worst is the largest |mean| + 3 sigma over the corners, which must stay within 3 nA.
@@ -102,138 +104,138 @@ Each copy's error is its current minus the reference current, in nA, with the re
 
 | Cell | Copies | Worst copy | Corner | Mean (nA) | Sigma (nA) | Worst (nA) | Within limit |
 |---|---|---|---|---|---|---|---|
-| mirror_p1 | 1 | OUT1 | slow | +0.731 | 0.207 | 1.352 | yes |
-| mirror_p2 | 2 | OUT2 | slow | +0.794 | 0.212 | 1.428 | yes |
-| mirror_p3 | 3 | OUT1 | slow | +0.723 | 0.228 | 1.408 | yes |
-| mirror_p4 | 4 | OUT3 | slow | +0.730 | 0.239 | 1.448 | yes |
-| mirror_p5 | 5 | OUT2 | slow | +0.757 | 0.207 | 1.377 | yes |
-| mirror_p6 | 6 | OUT2 | slow | +0.725 | 0.260 | 1.505 | yes |
-| mirror_p7 | 7 | OUT3 | slow | +0.806 | 0.255 | 1.571 | yes |
-| mirror_p8 | 8 | OUT1 | slow | +0.853 | 0.227 | 1.534 | yes |
-| mirror_p9 | 9 | OUT8 | fast | -0.028 | 0.504 | 1.540 | yes |
-| mirror_p10 | 10 | OUT7 | slow | +0.746 | 0.236 | 1.452 | yes |
-| mirror_n1 | 1 | OUT1 | slow | +26.316 | 0.527 | 27.897 | no |
-| mirror_n2 | 2 | OUT2 | slow | +26.307 | 0.416 | 27.554 | no |
-| mirror_n3 | 3 | OUT3 | slow | +26.417 | 0.523 | 27.987 | no |
-| mirror_n4 | 4 | OUT2 | slow | +26.351 | 0.583 | 28.100 | no |
-| mirror_n5 | 5 | OUT3 | slow | +26.441 | 0.528 | 28.025 | no |
-| mirror_n6 | 6 | OUT4 | slow | +26.420 | 0.543 | 28.048 | no |
-| mirror_n7 | 7 | OUT3 | slow | +26.393 | 0.565 | 28.088 | no |
-| mirror_n8 | 8 | OUT6 | slow | +26.443 | 0.593 | 28.223 | no |
-| mirror_n9 | 9 | OUT3 | slow | +26.410 | 0.540 | 28.030 | no |
-| mirror_n10 | 10 | OUT1 | slow | +26.231 | 0.590 | 28.002 | no |
+| mirror_p1 | 1 | OUT1 | fast | -0.014 | 0.273 | 0.834 | yes |
+| mirror_p2 | 2 | OUT1 | fast | +0.014 | 0.331 | 1.009 | yes |
+| mirror_p3 | 3 | OUT1 | fast | -0.049 | 0.307 | 0.971 | yes |
+| mirror_p4 | 4 | OUT2 | fast | +0.008 | 0.346 | 1.047 | yes |
+| mirror_p5 | 5 | OUT1 | fast | +0.071 | 0.317 | 1.021 | yes |
+| mirror_p6 | 6 | OUT2 | fast | -0.069 | 0.311 | 1.003 | yes |
+| mirror_p7 | 7 | OUT1 | fast | -0.066 | 0.329 | 1.052 | yes |
+| mirror_p8 | 8 | OUT7 | fast | -0.042 | 0.314 | 0.983 | yes |
+| mirror_p9 | 9 | OUT4 | fast | -0.071 | 0.336 | 1.080 | yes |
+| mirror_p10 | 10 | OUT5 | fast | -0.090 | 0.313 | 1.029 | yes |
+| mirror_n1 | 1 | OUT1 | fast | +0.376 | 0.337 | 1.387 | yes |
+| mirror_n2 | 2 | OUT1 | fast | +0.275 | 0.410 | 1.506 | yes |
+| mirror_n3 | 3 | OUT2 | fast | +0.213 | 0.384 | 1.365 | yes |
+| mirror_n4 | 4 | OUT4 | fast | +0.233 | 0.335 | 1.238 | yes |
+| mirror_n5 | 5 | OUT3 | fast | +0.113 | 0.412 | 1.349 | yes |
+| mirror_n6 | 6 | OUT5 | fast | +0.247 | 0.372 | 1.362 | yes |
+| mirror_n7 | 7 | OUT4 | fast | +0.141 | 0.387 | 1.301 | yes |
+| mirror_n8 | 8 | OUT4 | fast | -0.004 | 0.375 | 1.128 | yes |
+| mirror_n9 | 9 | OUT8 | fast | +0.020 | 0.410 | 1.252 | yes |
+| mirror_n10 | 10 | OUT1 | fast | +0.111 | 0.406 | 1.329 | yes |
 
 ### Copies
 
 | Cell | Copy | typ (tt, 27 C) mean | typ sigma | slow (ss, 125 C) mean | slow sigma | fast (ff, -40 C) mean | fast sigma | Worst (nA) | Within limit |
 |---|---|---|---|---|---|---|---|---|---|
-| mirror_p1 | OUT1 | +0.078 | 0.283 | +0.731 | 0.207 | +0.090 | 0.367 | 1.352 | yes |
-| mirror_p2 | OUT1 | +0.083 | 0.279 | +0.738 | 0.204 | +0.092 | 0.361 | 1.349 | yes |
-| mirror_p2 | OUT2 | +0.159 | 0.290 | +0.794 | 0.212 | +0.190 | 0.377 | 1.428 | yes |
-| mirror_p3 | OUT1 | +0.060 | 0.312 | +0.723 | 0.228 | +0.062 | 0.404 | 1.408 | yes |
-| mirror_p3 | OUT2 | +0.062 | 0.274 | +0.722 | 0.202 | +0.066 | 0.353 | 1.327 | yes |
-| mirror_p3 | OUT3 | +0.138 | 0.240 | +0.778 | 0.176 | +0.163 | 0.311 | 1.306 | yes |
-| mirror_p4 | OUT1 | +0.040 | 0.318 | +0.707 | 0.233 | +0.037 | 0.410 | 1.406 | yes |
-| mirror_p4 | OUT2 | +0.003 | 0.260 | +0.679 | 0.192 | -0.009 | 0.334 | 1.256 | yes |
-| mirror_p4 | OUT3 | +0.073 | 0.326 | +0.730 | 0.239 | +0.080 | 0.421 | 1.448 | yes |
-| mirror_p4 | OUT4 | +0.058 | 0.321 | +0.720 | 0.235 | +0.060 | 0.415 | 1.424 | yes |
-| mirror_p5 | OUT1 | +0.059 | 0.275 | +0.722 | 0.201 | +0.060 | 0.356 | 1.325 | yes |
-| mirror_p5 | OUT2 | +0.106 | 0.282 | +0.757 | 0.207 | +0.120 | 0.365 | 1.377 | yes |
-| mirror_p5 | OUT3 | +0.059 | 0.252 | +0.723 | 0.185 | +0.060 | 0.325 | 1.277 | yes |
-| mirror_p5 | OUT4 | +0.126 | 0.269 | +0.772 | 0.198 | +0.146 | 0.347 | 1.365 | yes |
-| mirror_p5 | OUT5 | +0.089 | 0.246 | +0.743 | 0.180 | +0.100 | 0.319 | 1.282 | yes |
-| mirror_p6 | OUT1 | +0.115 | 0.263 | +0.762 | 0.193 | +0.134 | 0.339 | 1.342 | yes |
-| mirror_p6 | OUT2 | +0.063 | 0.356 | +0.725 | 0.260 | +0.066 | 0.461 | 1.505 | yes |
-| mirror_p6 | OUT3 | +0.138 | 0.326 | +0.779 | 0.238 | +0.164 | 0.424 | 1.493 | yes |
-| mirror_p6 | OUT4 | +0.114 | 0.289 | +0.761 | 0.210 | +0.133 | 0.376 | 1.390 | yes |
-| mirror_p6 | OUT5 | +0.075 | 0.294 | +0.733 | 0.216 | +0.083 | 0.380 | 1.380 | yes |
-| mirror_p6 | OUT6 | +0.037 | 0.352 | +0.705 | 0.257 | +0.032 | 0.456 | 1.476 | yes |
-| mirror_p7 | OUT1 | +0.095 | 0.289 | +0.748 | 0.212 | +0.107 | 0.373 | 1.385 | yes |
-| mirror_p7 | OUT2 | +0.114 | 0.337 | +0.764 | 0.248 | +0.130 | 0.435 | 1.507 | yes |
-| mirror_p7 | OUT3 | +0.173 | 0.347 | +0.806 | 0.255 | +0.208 | 0.448 | 1.571 | yes |
-| mirror_p7 | OUT4 | +0.142 | 0.287 | +0.783 | 0.209 | +0.167 | 0.373 | 1.410 | yes |
-| mirror_p7 | OUT5 | +0.065 | 0.299 | +0.727 | 0.219 | +0.069 | 0.387 | 1.385 | yes |
-| mirror_p7 | OUT6 | +0.145 | 0.276 | +0.786 | 0.203 | +0.172 | 0.355 | 1.394 | yes |
-| mirror_p7 | OUT7 | +0.096 | 0.319 | +0.749 | 0.233 | +0.109 | 0.414 | 1.448 | yes |
-| mirror_p8 | OUT1 | +0.240 | 0.310 | +0.853 | 0.227 | +0.297 | 0.401 | 1.534 | yes |
-| mirror_p8 | OUT2 | +0.161 | 0.294 | +0.796 | 0.213 | +0.192 | 0.382 | 1.437 | yes |
-| mirror_p8 | OUT3 | +0.135 | 0.332 | +0.778 | 0.242 | +0.159 | 0.432 | 1.503 | yes |
-| mirror_p8 | OUT4 | +0.115 | 0.291 | +0.763 | 0.211 | +0.133 | 0.378 | 1.397 | yes |
-| mirror_p8 | OUT5 | +0.110 | 0.350 | +0.759 | 0.256 | +0.127 | 0.453 | 1.526 | yes |
-| mirror_p8 | OUT6 | +0.141 | 0.296 | +0.782 | 0.216 | +0.168 | 0.384 | 1.430 | yes |
-| mirror_p8 | OUT7 | +0.164 | 0.327 | +0.800 | 0.237 | +0.197 | 0.426 | 1.510 | yes |
-| mirror_p8 | OUT8 | +0.117 | 0.314 | +0.764 | 0.229 | +0.137 | 0.409 | 1.450 | yes |
-| mirror_p9 | OUT1 | +0.025 | 0.286 | +0.698 | 0.210 | +0.017 | 0.368 | 1.329 | yes |
-| mirror_p9 | OUT2 | +0.074 | 0.301 | +0.735 | 0.220 | +0.078 | 0.390 | 1.395 | yes |
-| mirror_p9 | OUT3 | +0.157 | 0.265 | +0.796 | 0.194 | +0.186 | 0.343 | 1.380 | yes |
-| mirror_p9 | OUT4 | +0.053 | 0.290 | +0.720 | 0.212 | +0.051 | 0.375 | 1.357 | yes |
-| mirror_p9 | OUT5 | +0.094 | 0.319 | +0.749 | 0.235 | +0.104 | 0.411 | 1.453 | yes |
-| mirror_p9 | OUT6 | +0.087 | 0.274 | +0.744 | 0.203 | +0.095 | 0.352 | 1.353 | yes |
-| mirror_p9 | OUT7 | +0.052 | 0.252 | +0.720 | 0.185 | +0.048 | 0.326 | 1.275 | yes |
-| mirror_p9 | OUT8 | -0.009 | 0.389 | +0.672 | 0.283 | -0.028 | 0.504 | 1.540 | yes |
-| mirror_p9 | OUT9 | +0.034 | 0.282 | +0.706 | 0.208 | +0.026 | 0.364 | 1.329 | yes |
-| mirror_p10 | OUT1 | +0.093 | 0.262 | +0.749 | 0.191 | +0.103 | 0.339 | 1.323 | yes |
-| mirror_p10 | OUT2 | +0.080 | 0.236 | +0.741 | 0.171 | +0.085 | 0.307 | 1.254 | yes |
-| mirror_p10 | OUT3 | +0.059 | 0.256 | +0.724 | 0.185 | +0.060 | 0.333 | 1.279 | yes |
-| mirror_p10 | OUT4 | +0.144 | 0.248 | +0.787 | 0.179 | +0.168 | 0.323 | 1.325 | yes |
-| mirror_p10 | OUT5 | +0.051 | 0.242 | +0.717 | 0.175 | +0.049 | 0.316 | 1.243 | yes |
-| mirror_p10 | OUT6 | +0.091 | 0.266 | +0.748 | 0.193 | +0.100 | 0.346 | 1.328 | yes |
-| mirror_p10 | OUT7 | +0.088 | 0.321 | +0.746 | 0.236 | +0.096 | 0.415 | 1.452 | yes |
-| mirror_p10 | OUT8 | +0.094 | 0.235 | +0.749 | 0.171 | +0.105 | 0.305 | 1.263 | yes |
-| mirror_p10 | OUT9 | +0.107 | 0.287 | +0.759 | 0.207 | +0.120 | 0.374 | 1.380 | yes |
-| mirror_p10 | OUT10 | +0.055 | 0.299 | +0.720 | 0.216 | +0.055 | 0.389 | 1.370 | yes |
-| mirror_n1 | OUT1 | +8.228 | 0.556 | +26.316 | 0.527 | +7.353 | 0.707 | 27.897 | no |
-| mirror_n2 | OUT1 | +8.282 | 0.390 | +26.348 | 0.356 | +7.422 | 0.498 | 27.416 | no |
-| mirror_n2 | OUT2 | +8.247 | 0.459 | +26.307 | 0.416 | +7.380 | 0.586 | 27.554 | no |
-| mirror_n3 | OUT1 | +8.298 | 0.509 | +26.341 | 0.484 | +7.446 | 0.643 | 27.793 | no |
-| mirror_n3 | OUT2 | +8.273 | 0.558 | +26.317 | 0.548 | +7.411 | 0.704 | 27.961 | no |
-| mirror_n3 | OUT3 | +8.362 | 0.548 | +26.417 | 0.523 | +7.524 | 0.695 | 27.987 | no |
-| mirror_n4 | OUT1 | +8.145 | 0.510 | +26.255 | 0.480 | +7.247 | 0.649 | 27.695 | no |
-| mirror_n4 | OUT2 | +8.229 | 0.612 | +26.351 | 0.583 | +7.351 | 0.777 | 28.100 | no |
-| mirror_n4 | OUT3 | +8.075 | 0.525 | +26.171 | 0.506 | +7.163 | 0.664 | 27.690 | no |
-| mirror_n4 | OUT4 | +8.132 | 0.550 | +26.239 | 0.544 | +7.233 | 0.695 | 27.870 | no |
-| mirror_n5 | OUT1 | +8.226 | 0.498 | +26.242 | 0.480 | +7.356 | 0.629 | 27.683 | no |
-| mirror_n5 | OUT2 | +8.331 | 0.473 | +26.359 | 0.438 | +7.487 | 0.602 | 27.673 | no |
-| mirror_n5 | OUT3 | +8.401 | 0.554 | +26.441 | 0.528 | +7.572 | 0.706 | 28.025 | no |
-| mirror_n5 | OUT4 | +8.290 | 0.497 | +26.309 | 0.473 | +7.439 | 0.632 | 27.729 | no |
-| mirror_n5 | OUT5 | +8.322 | 0.467 | +26.350 | 0.430 | +7.475 | 0.593 | 27.640 | no |
-| mirror_n6 | OUT1 | +8.247 | 0.457 | +26.304 | 0.426 | +7.382 | 0.581 | 27.581 | no |
-| mirror_n6 | OUT2 | +8.306 | 0.492 | +26.369 | 0.437 | +7.456 | 0.627 | 27.681 | no |
-| mirror_n6 | OUT3 | +8.259 | 0.550 | +26.317 | 0.520 | +7.397 | 0.697 | 27.879 | no |
-| mirror_n6 | OUT4 | +8.349 | 0.575 | +26.420 | 0.543 | +7.508 | 0.732 | 28.048 | no |
-| mirror_n6 | OUT5 | +8.290 | 0.490 | +26.353 | 0.457 | +7.434 | 0.623 | 27.723 | no |
-| mirror_n6 | OUT6 | +8.170 | 0.433 | +26.215 | 0.422 | +7.286 | 0.549 | 27.479 | no |
-| mirror_n7 | OUT1 | +8.221 | 0.509 | +26.302 | 0.452 | +7.342 | 0.648 | 27.657 | no |
-| mirror_n7 | OUT2 | +8.290 | 0.553 | +26.379 | 0.515 | +7.430 | 0.701 | 27.923 | no |
-| mirror_n7 | OUT3 | +8.301 | 0.611 | +26.393 | 0.565 | +7.442 | 0.774 | 28.088 | no |
-| mirror_n7 | OUT4 | +8.190 | 0.502 | +26.265 | 0.457 | +7.304 | 0.634 | 27.637 | no |
-| mirror_n7 | OUT5 | +8.215 | 0.539 | +26.292 | 0.464 | +7.336 | 0.688 | 27.684 | no |
-| mirror_n7 | OUT6 | +8.154 | 0.494 | +26.227 | 0.421 | +7.259 | 0.633 | 27.491 | no |
-| mirror_n7 | OUT7 | +8.179 | 0.555 | +26.253 | 0.520 | +7.290 | 0.703 | 27.814 | no |
-| mirror_n8 | OUT1 | +8.351 | 0.535 | +26.412 | 0.508 | +7.512 | 0.677 | 27.934 | no |
-| mirror_n8 | OUT2 | +8.254 | 0.463 | +26.304 | 0.437 | +7.390 | 0.591 | 27.615 | no |
-| mirror_n8 | OUT3 | +8.363 | 0.539 | +26.431 | 0.489 | +7.523 | 0.682 | 27.899 | no |
-| mirror_n8 | OUT4 | +8.309 | 0.517 | +26.364 | 0.480 | +7.460 | 0.658 | 27.805 | no |
-| mirror_n8 | OUT5 | +8.198 | 0.436 | +26.238 | 0.405 | +7.323 | 0.553 | 27.453 | no |
-| mirror_n8 | OUT6 | +8.377 | 0.624 | +26.443 | 0.593 | +7.544 | 0.788 | 28.223 | no |
-| mirror_n8 | OUT7 | +8.286 | 0.537 | +26.340 | 0.525 | +7.430 | 0.677 | 27.915 | no |
-| mirror_n8 | OUT8 | +8.318 | 0.366 | +26.381 | 0.346 | +7.467 | 0.466 | 27.419 | no |
-| mirror_n9 | OUT1 | +8.296 | 0.498 | +26.343 | 0.467 | +7.438 | 0.633 | 27.744 | no |
-| mirror_n9 | OUT2 | +8.292 | 0.419 | +26.336 | 0.391 | +7.433 | 0.532 | 27.508 | no |
-| mirror_n9 | OUT3 | +8.357 | 0.533 | +26.410 | 0.540 | +7.516 | 0.673 | 28.030 | no |
-| mirror_n9 | OUT4 | +8.267 | 0.478 | +26.305 | 0.455 | +7.405 | 0.608 | 27.672 | no |
-| mirror_n9 | OUT5 | +8.321 | 0.517 | +26.367 | 0.471 | +7.472 | 0.656 | 27.781 | no |
-| mirror_n9 | OUT6 | +8.359 | 0.482 | +26.411 | 0.452 | +7.519 | 0.609 | 27.766 | no |
-| mirror_n9 | OUT7 | +8.354 | 0.471 | +26.405 | 0.440 | +7.513 | 0.598 | 27.725 | no |
-| mirror_n9 | OUT8 | +8.338 | 0.447 | +26.383 | 0.409 | +7.495 | 0.567 | 27.611 | no |
-| mirror_n9 | OUT9 | +8.393 | 0.398 | +26.445 | 0.348 | +7.563 | 0.507 | 27.488 | no |
-| mirror_n10 | OUT1 | +8.155 | 0.611 | +26.231 | 0.590 | +7.261 | 0.766 | 28.002 | no |
-| mirror_n10 | OUT2 | +8.262 | 0.556 | +26.352 | 0.525 | +7.395 | 0.699 | 27.926 | no |
-| mirror_n10 | OUT3 | +8.249 | 0.460 | +26.339 | 0.430 | +7.378 | 0.579 | 27.627 | no |
-| mirror_n10 | OUT4 | +8.236 | 0.544 | +26.328 | 0.510 | +7.359 | 0.690 | 27.858 | no |
-| mirror_n10 | OUT5 | +8.265 | 0.474 | +26.359 | 0.464 | +7.398 | 0.601 | 27.749 | no |
-| mirror_n10 | OUT6 | +8.157 | 0.556 | +26.235 | 0.526 | +7.263 | 0.699 | 27.811 | no |
-| mirror_n10 | OUT7 | +8.153 | 0.483 | +26.230 | 0.475 | +7.259 | 0.608 | 27.656 | no |
-| mirror_n10 | OUT8 | +8.205 | 0.525 | +26.290 | 0.504 | +7.324 | 0.663 | 27.801 | no |
-| mirror_n10 | OUT9 | +8.124 | 0.576 | +26.199 | 0.541 | +7.220 | 0.723 | 27.824 | no |
-| mirror_n10 | OUT10 | +8.217 | 0.493 | +26.301 | 0.469 | +7.339 | 0.620 | 27.709 | no |
+| mirror_p1 | OUT1 | -0.021 | 0.227 | +0.033 | 0.181 | -0.014 | 0.273 | 0.834 | yes |
+| mirror_p2 | OUT1 | +0.007 | 0.277 | +0.062 | 0.222 | +0.014 | 0.331 | 1.009 | yes |
+| mirror_p2 | OUT2 | -0.022 | 0.212 | +0.037 | 0.170 | -0.019 | 0.253 | 0.778 | yes |
+| mirror_p3 | OUT1 | -0.044 | 0.255 | +0.023 | 0.203 | -0.049 | 0.307 | 0.971 | yes |
+| mirror_p3 | OUT2 | -0.017 | 0.230 | +0.045 | 0.182 | -0.015 | 0.278 | 0.849 | yes |
+| mirror_p3 | OUT3 | -0.040 | 0.219 | +0.030 | 0.171 | -0.046 | 0.268 | 0.851 | yes |
+| mirror_p4 | OUT1 | -0.001 | 0.268 | +0.061 | 0.211 | +0.003 | 0.325 | 0.977 | yes |
+| mirror_p4 | OUT2 | +0.003 | 0.289 | +0.063 | 0.231 | +0.008 | 0.346 | 1.047 | yes |
+| mirror_p4 | OUT3 | +0.012 | 0.269 | +0.072 | 0.214 | +0.016 | 0.325 | 0.990 | yes |
+| mirror_p4 | OUT4 | -0.023 | 0.217 | +0.040 | 0.172 | -0.022 | 0.262 | 0.807 | yes |
+| mirror_p5 | OUT1 | +0.060 | 0.262 | +0.114 | 0.208 | +0.071 | 0.317 | 1.021 | yes |
+| mirror_p5 | OUT2 | +0.017 | 0.252 | +0.078 | 0.203 | +0.022 | 0.301 | 0.926 | yes |
+| mirror_p5 | OUT3 | +0.017 | 0.250 | +0.076 | 0.202 | +0.025 | 0.299 | 0.921 | yes |
+| mirror_p5 | OUT4 | +0.039 | 0.207 | +0.094 | 0.167 | +0.050 | 0.247 | 0.792 | yes |
+| mirror_p5 | OUT5 | +0.029 | 0.275 | +0.086 | 0.224 | +0.039 | 0.325 | 1.014 | yes |
+| mirror_p6 | OUT1 | -0.072 | 0.216 | +0.010 | 0.173 | -0.086 | 0.258 | 0.861 | yes |
+| mirror_p6 | OUT2 | -0.057 | 0.262 | +0.022 | 0.213 | -0.069 | 0.311 | 1.003 | yes |
+| mirror_p6 | OUT3 | -0.030 | 0.245 | +0.045 | 0.198 | -0.036 | 0.292 | 0.912 | yes |
+| mirror_p6 | OUT4 | +0.008 | 0.251 | +0.075 | 0.203 | +0.009 | 0.299 | 0.906 | yes |
+| mirror_p6 | OUT5 | -0.012 | 0.254 | +0.060 | 0.207 | -0.017 | 0.300 | 0.918 | yes |
+| mirror_p6 | OUT6 | -0.051 | 0.222 | +0.029 | 0.182 | -0.064 | 0.261 | 0.848 | yes |
+| mirror_p7 | OUT1 | -0.051 | 0.273 | +0.032 | 0.218 | -0.066 | 0.329 | 1.052 | yes |
+| mirror_p7 | OUT2 | -0.047 | 0.177 | +0.037 | 0.142 | -0.062 | 0.214 | 0.704 | yes |
+| mirror_p7 | OUT3 | -0.046 | 0.188 | +0.035 | 0.152 | -0.059 | 0.225 | 0.733 | yes |
+| mirror_p7 | OUT4 | -0.007 | 0.240 | +0.068 | 0.193 | -0.014 | 0.288 | 0.879 | yes |
+| mirror_p7 | OUT5 | -0.096 | 0.240 | -0.001 | 0.194 | -0.121 | 0.286 | 0.980 | yes |
+| mirror_p7 | OUT6 | -0.065 | 0.205 | +0.020 | 0.165 | -0.081 | 0.246 | 0.818 | yes |
+| mirror_p7 | OUT7 | -0.022 | 0.259 | +0.056 | 0.208 | -0.031 | 0.309 | 0.959 | yes |
+| mirror_p8 | OUT1 | -0.023 | 0.226 | +0.056 | 0.179 | -0.031 | 0.274 | 0.853 | yes |
+| mirror_p8 | OUT2 | -0.060 | 0.233 | +0.027 | 0.185 | -0.077 | 0.281 | 0.921 | yes |
+| mirror_p8 | OUT3 | -0.032 | 0.247 | +0.049 | 0.197 | -0.042 | 0.299 | 0.939 | yes |
+| mirror_p8 | OUT4 | -0.006 | 0.204 | +0.071 | 0.165 | -0.013 | 0.242 | 0.740 | yes |
+| mirror_p8 | OUT5 | -0.038 | 0.230 | +0.046 | 0.186 | -0.051 | 0.275 | 0.878 | yes |
+| mirror_p8 | OUT6 | -0.087 | 0.185 | +0.008 | 0.150 | -0.111 | 0.222 | 0.777 | yes |
+| mirror_p8 | OUT7 | -0.032 | 0.260 | +0.050 | 0.207 | -0.042 | 0.314 | 0.983 | yes |
+| mirror_p8 | OUT8 | -0.051 | 0.232 | +0.036 | 0.191 | -0.067 | 0.273 | 0.885 | yes |
+| mirror_p9 | OUT1 | -0.059 | 0.247 | +0.029 | 0.197 | -0.076 | 0.298 | 0.969 | yes |
+| mirror_p9 | OUT2 | -0.007 | 0.253 | +0.074 | 0.204 | -0.016 | 0.302 | 0.921 | yes |
+| mirror_p9 | OUT3 | -0.036 | 0.270 | +0.047 | 0.215 | -0.046 | 0.324 | 1.019 | yes |
+| mirror_p9 | OUT4 | -0.052 | 0.278 | +0.040 | 0.221 | -0.071 | 0.336 | 1.080 | yes |
+| mirror_p9 | OUT5 | -0.046 | 0.261 | +0.040 | 0.211 | -0.061 | 0.311 | 0.995 | yes |
+| mirror_p9 | OUT6 | -0.072 | 0.237 | +0.019 | 0.186 | -0.090 | 0.289 | 0.957 | yes |
+| mirror_p9 | OUT7 | -0.031 | 0.265 | +0.053 | 0.216 | -0.042 | 0.314 | 0.984 | yes |
+| mirror_p9 | OUT8 | -0.060 | 0.234 | +0.029 | 0.191 | -0.077 | 0.277 | 0.908 | yes |
+| mirror_p9 | OUT9 | -0.076 | 0.211 | +0.017 | 0.167 | -0.097 | 0.257 | 0.867 | yes |
+| mirror_p10 | OUT1 | -0.070 | 0.222 | +0.030 | 0.181 | -0.097 | 0.263 | 0.887 | yes |
+| mirror_p10 | OUT2 | -0.041 | 0.242 | +0.052 | 0.196 | -0.062 | 0.289 | 0.928 | yes |
+| mirror_p10 | OUT3 | -0.001 | 0.262 | +0.083 | 0.210 | -0.010 | 0.315 | 0.954 | yes |
+| mirror_p10 | OUT4 | -0.075 | 0.233 | +0.025 | 0.189 | -0.101 | 0.278 | 0.935 | yes |
+| mirror_p10 | OUT5 | -0.066 | 0.261 | +0.032 | 0.209 | -0.090 | 0.313 | 1.029 | yes |
+| mirror_p10 | OUT6 | +0.003 | 0.273 | +0.089 | 0.220 | -0.010 | 0.327 | 0.990 | yes |
+| mirror_p10 | OUT7 | -0.023 | 0.248 | +0.068 | 0.202 | -0.039 | 0.294 | 0.923 | yes |
+| mirror_p10 | OUT8 | -0.070 | 0.214 | +0.029 | 0.171 | -0.097 | 0.258 | 0.871 | yes |
+| mirror_p10 | OUT9 | -0.067 | 0.228 | +0.032 | 0.184 | -0.093 | 0.273 | 0.911 | yes |
+| mirror_p10 | OUT10 | -0.048 | 0.238 | +0.046 | 0.191 | -0.068 | 0.286 | 0.926 | yes |
+| mirror_n1 | OUT1 | +0.383 | 0.274 | +0.407 | 0.211 | +0.376 | 0.337 | 1.387 | yes |
+| mirror_n2 | OUT1 | +0.313 | 0.333 | +0.360 | 0.256 | +0.275 | 0.410 | 1.506 | yes |
+| mirror_n2 | OUT2 | +0.275 | 0.292 | +0.332 | 0.229 | +0.229 | 0.355 | 1.292 | yes |
+| mirror_n3 | OUT1 | +0.322 | 0.274 | +0.377 | 0.214 | +0.269 | 0.333 | 1.267 | yes |
+| mirror_n3 | OUT2 | +0.271 | 0.315 | +0.332 | 0.243 | +0.213 | 0.384 | 1.365 | yes |
+| mirror_n3 | OUT3 | +0.313 | 0.238 | +0.366 | 0.190 | +0.260 | 0.288 | 1.124 | yes |
+| mirror_n4 | OUT1 | +0.250 | 0.232 | +0.322 | 0.175 | +0.174 | 0.291 | 1.048 | yes |
+| mirror_n4 | OUT2 | +0.299 | 0.267 | +0.366 | 0.208 | +0.226 | 0.324 | 1.196 | yes |
+| mirror_n4 | OUT3 | +0.285 | 0.215 | +0.353 | 0.167 | +0.213 | 0.264 | 1.003 | yes |
+| mirror_n4 | OUT4 | +0.302 | 0.270 | +0.366 | 0.206 | +0.233 | 0.335 | 1.238 | yes |
+| mirror_n5 | OUT1 | +0.225 | 0.317 | +0.311 | 0.241 | +0.129 | 0.393 | 1.308 | yes |
+| mirror_n5 | OUT2 | +0.167 | 0.343 | +0.265 | 0.258 | +0.058 | 0.427 | 1.340 | yes |
+| mirror_n5 | OUT3 | +0.206 | 0.333 | +0.289 | 0.253 | +0.113 | 0.412 | 1.349 | yes |
+| mirror_n5 | OUT4 | +0.173 | 0.264 | +0.269 | 0.203 | +0.068 | 0.324 | 1.041 | yes |
+| mirror_n5 | OUT5 | +0.147 | 0.291 | +0.248 | 0.223 | +0.036 | 0.361 | 1.118 | yes |
+| mirror_n6 | OUT1 | +0.278 | 0.294 | +0.347 | 0.225 | +0.193 | 0.363 | 1.283 | yes |
+| mirror_n6 | OUT2 | +0.316 | 0.284 | +0.380 | 0.213 | +0.236 | 0.356 | 1.304 | yes |
+| mirror_n6 | OUT3 | +0.280 | 0.280 | +0.358 | 0.206 | +0.185 | 0.355 | 1.250 | yes |
+| mirror_n6 | OUT4 | +0.285 | 0.276 | +0.358 | 0.212 | +0.195 | 0.340 | 1.214 | yes |
+| mirror_n6 | OUT5 | +0.329 | 0.296 | +0.393 | 0.221 | +0.247 | 0.372 | 1.362 | yes |
+| mirror_n6 | OUT6 | +0.291 | 0.235 | +0.363 | 0.176 | +0.201 | 0.296 | 1.090 | yes |
+| mirror_n7 | OUT1 | +0.232 | 0.277 | +0.319 | 0.212 | +0.122 | 0.341 | 1.145 | yes |
+| mirror_n7 | OUT2 | +0.259 | 0.283 | +0.344 | 0.221 | +0.150 | 0.345 | 1.185 | yes |
+| mirror_n7 | OUT3 | +0.257 | 0.277 | +0.341 | 0.207 | +0.149 | 0.349 | 1.195 | yes |
+| mirror_n7 | OUT4 | +0.249 | 0.316 | +0.334 | 0.243 | +0.141 | 0.387 | 1.301 | yes |
+| mirror_n7 | OUT5 | +0.223 | 0.291 | +0.317 | 0.220 | +0.106 | 0.361 | 1.188 | yes |
+| mirror_n7 | OUT6 | +0.166 | 0.299 | +0.276 | 0.229 | +0.034 | 0.369 | 1.141 | yes |
+| mirror_n7 | OUT7 | +0.278 | 0.230 | +0.359 | 0.176 | +0.173 | 0.284 | 1.024 | yes |
+| mirror_n8 | OUT1 | +0.148 | 0.272 | +0.267 | 0.207 | -0.002 | 0.335 | 1.007 | yes |
+| mirror_n8 | OUT2 | +0.155 | 0.247 | +0.273 | 0.191 | +0.006 | 0.305 | 0.920 | yes |
+| mirror_n8 | OUT3 | +0.112 | 0.239 | +0.241 | 0.182 | -0.049 | 0.296 | 0.937 | yes |
+| mirror_n8 | OUT4 | +0.146 | 0.300 | +0.264 | 0.225 | -0.004 | 0.375 | 1.128 | yes |
+| mirror_n8 | OUT5 | +0.115 | 0.237 | +0.243 | 0.180 | -0.043 | 0.295 | 0.927 | yes |
+| mirror_n8 | OUT6 | +0.197 | 0.272 | +0.304 | 0.205 | +0.059 | 0.338 | 1.073 | yes |
+| mirror_n8 | OUT7 | +0.130 | 0.285 | +0.255 | 0.218 | -0.026 | 0.353 | 1.084 | yes |
+| mirror_n8 | OUT8 | +0.184 | 0.273 | +0.294 | 0.212 | +0.042 | 0.334 | 1.044 | yes |
+| mirror_n9 | OUT1 | +0.180 | 0.283 | +0.306 | 0.217 | +0.017 | 0.347 | 1.058 | yes |
+| mirror_n9 | OUT2 | +0.182 | 0.298 | +0.298 | 0.228 | +0.030 | 0.367 | 1.132 | yes |
+| mirror_n9 | OUT3 | +0.213 | 0.315 | +0.325 | 0.238 | +0.063 | 0.393 | 1.241 | yes |
+| mirror_n9 | OUT4 | +0.140 | 0.290 | +0.266 | 0.217 | -0.023 | 0.363 | 1.112 | yes |
+| mirror_n9 | OUT5 | +0.161 | 0.279 | +0.281 | 0.211 | +0.005 | 0.347 | 1.046 | yes |
+| mirror_n9 | OUT6 | +0.184 | 0.283 | +0.298 | 0.213 | +0.032 | 0.352 | 1.090 | yes |
+| mirror_n9 | OUT7 | +0.210 | 0.279 | +0.325 | 0.207 | +0.057 | 0.351 | 1.109 | yes |
+| mirror_n9 | OUT8 | +0.174 | 0.331 | +0.292 | 0.249 | +0.020 | 0.410 | 1.252 | yes |
+| mirror_n9 | OUT9 | +0.134 | 0.301 | +0.260 | 0.228 | -0.028 | 0.374 | 1.149 | yes |
+| mirror_n10 | OUT1 | +0.261 | 0.323 | +0.368 | 0.238 | +0.111 | 0.406 | 1.329 | yes |
+| mirror_n10 | OUT2 | +0.162 | 0.323 | +0.292 | 0.242 | -0.012 | 0.402 | 1.218 | yes |
+| mirror_n10 | OUT3 | +0.204 | 0.305 | +0.321 | 0.229 | +0.044 | 0.381 | 1.187 | yes |
+| mirror_n10 | OUT4 | +0.183 | 0.302 | +0.306 | 0.224 | +0.016 | 0.380 | 1.155 | yes |
+| mirror_n10 | OUT5 | +0.122 | 0.253 | +0.259 | 0.192 | -0.057 | 0.314 | 0.998 | yes |
+| mirror_n10 | OUT6 | +0.180 | 0.301 | +0.305 | 0.225 | +0.013 | 0.378 | 1.147 | yes |
+| mirror_n10 | OUT7 | +0.191 | 0.272 | +0.316 | 0.206 | +0.023 | 0.338 | 1.036 | yes |
+| mirror_n10 | OUT8 | +0.197 | 0.312 | +0.314 | 0.238 | +0.037 | 0.386 | 1.194 | yes |
+| mirror_n10 | OUT9 | +0.120 | 0.272 | +0.256 | 0.208 | -0.057 | 0.333 | 1.057 | yes |
+| mirror_n10 | OUT10 | +0.152 | 0.277 | +0.287 | 0.208 | -0.025 | 0.345 | 1.059 | yes |
