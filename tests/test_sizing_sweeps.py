@@ -42,7 +42,7 @@ def fake_ngspice(folder, body):
 # ngspice output
 
 def test_good_log_is_read():
-    values = sweeps.read_values((CASES / "good.log").read_text(), NAMES)
+    values = sweeps.read_values((CASES / "good.txt").read_text(), NAMES)
     assert values == {"off_na_1": 2.3814497542e-02, "off_na_2": -1.1052710148e-02, "off_na_3": 3.6295304127}
 
 
@@ -55,11 +55,11 @@ def test_good_log_is_read():
 ])
 def test_bad_log_raises(case, message):
     with pytest.raises(sweeps.SweepError, match=re.escape(message)):
-        sweeps.read_values((CASES / f"{case}.log").read_text(), NAMES)
+        sweeps.read_values((CASES / f"{case}.txt").read_text(), NAMES)
 
 
 def test_value_printed_twice_raises():
-    text = (CASES / "good.log").read_text() + "off_na_3 = 1.0\n"
+    text = (CASES / "good.txt").read_text() + "off_na_3 = 1.0\n"
     with pytest.raises(sweeps.SweepError, match="printed twice"):
         sweeps.read_values(text, NAMES)
 
