@@ -300,6 +300,11 @@ def bank_devices(input_name, table=TABLE):
     return pmos, nmos
 
 
+def bank_count():
+    """PMOS banks of every input and NMOS banks of the inputs that have sink copies"""
+    return sum(1 + bool(nmos) for _, nmos in INPUT_BANKS.values())
+
+
 def banks_gate_area_um2(table=TABLE):
     total = 0.0
     for input_name in INPUT_BANKS:
@@ -429,8 +434,8 @@ def conditions(sweeps, table=TABLE, line_tau_us=None):
         offset, _, _ = comparator_offset_na(sweeps, layer, table)
         found.append(Condition(f"layer {layer} offset estimate at -40 C", offset, OFFSET_MAX_NA, False, "nA"))
 
-    # Gate area of the sixteen banks
-    found.append(Condition("gate area of the sixteen banks", banks_gate_area_um2(table),
+    # Gate area of the tree's banks
+    found.append(Condition(f"gate area of the tree's {bank_count()} banks", banks_gate_area_um2(table),
                            BANK_GATE_AREA_MAX_UM2, False, "um2"))
 
     # Transient against the estimate
@@ -442,7 +447,7 @@ def conditions(sweeps, table=TABLE, line_tau_us=None):
     # Monte Carlo against the formula
     for row in sweeps.mismatch:
         ratio = row["sigma_na"] / row["formula_na"]
-        found.append(Condition(f"{row['polarity']}MOS pair W/L {row['ratio']:g} at {row['condition']}, "
+        found.append(Condition(f"{row['polarity'].upper()}MOS pair W/L {row['ratio']:g} at {row['condition']}, "
                                f"Monte Carlo over formula", abs(ratio - 1.0), MISMATCH_AGREEMENT, False, ""))
     return found
 
@@ -554,7 +559,8 @@ def report_body(sweeps, table=TABLE, line_tau_us=None):
 
     # Area and current
     lines += ["", "## Gate area and supply current", "",
-              f"The sixteen banks hold {banks_gate_area_um2(table):.0f} um2 of gate against {BANK_GATE_AREA_MAX_UM2:g} um2.", "",
+              f"The tree's {bank_count()} banks hold {banks_gate_area_um2(table):.0f} um2 of gate against "
+              f"{BANK_GATE_AREA_MAX_UM2:g} um2. The plan counts sixteen banks, but IN1 has no NMOS bank.", "",
               "| Supply current part | uA |", "|---|---|"]
     parts = supply_current_ua()
     for name, value in parts.items():

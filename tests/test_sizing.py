@@ -100,6 +100,10 @@ def test_time_constant_against_hand_calculation():
     assert tau == pytest.approx(5 * 3.0 * 32.4e-15 / (20.0 * 25e-9) * 1e6)
 
 
+def test_fifteen_banks():
+    assert sizing.bank_count() == 15
+
+
 def test_gate_area_of_the_banks():
     # 35 PMOS devices of 32.4 um2 and 19 NMOS devices of 64.8 um2
     assert sizing.banks_gate_area_um2(TABLE) == pytest.approx(35 * 32.4 + 19 * 64.8)
@@ -110,7 +114,8 @@ def test_gate_area_of_the_banks():
 @pytest.mark.parametrize("gate, passed", [(0.0999, False), (0.1001, True)])
 def test_nmos_gate_limit(gate, passed):
     overrides = {("n", "ff_hot", 10.0): {"gate_v": gate}}
-    for condition in found(sizing.conditions(sweeps(overrides=overrides), TABLE), "NMOS"):
+    for condition in found(sizing.conditions(sweeps(overrides=overrides), TABLE), "NMOS re") + \
+            found(sizing.conditions(sweeps(overrides=overrides), TABLE), "NMOS copy"):
         assert condition.passed is passed
 
 
@@ -147,7 +152,7 @@ def test_area_limit_just_past():
 
 @pytest.mark.parametrize("ratio, passed", [(1.24, True), (1.26, False), (0.76, True), (0.74, False)])
 def test_mismatch_agreement(ratio, passed):
-    for condition in found(sizing.conditions(sweeps(mismatch=ratio), TABLE), "pMOS pair"):
+    for condition in found(sizing.conditions(sweeps(mismatch=ratio), TABLE), "PMOS pair"):
         assert condition.passed is passed
 
 
