@@ -1,6 +1,6 @@
 # Sizing study
 
-This file is written by `python3 -m currentmode.sizing report --sweeps build/sizing --out doc/sizing.md` at commit 0eba683. To change a size, change the size table in currentmode/sizing.py and run `make sizing` again rather than editing this file.
+This file is written by `python3 -m currentmode.sizing report --sweeps build/sizing --out doc/sizing.md` at commit 099f50e. To change a size, change the size table in currentmode/sizing.py and run `make sizing` again rather than editing this file.
 
 The study sets every device size of the tree from one table. It sweeps sg13_lv_nmos and sg13_lv_pmos with ngspice at typ, slow and fast and at the crossings ss -40 C and ff 125 C at 1.08 V, runs a pair Monte Carlo at -40 C, and checks the table against the conditions of the plan (Current-mode MIN/MAX tree on IHP SG13G2, sections Inputs and banks, Budgets and Area). The random offset is largest at -40 C, where gm/Id is highest, and the gate lines are slowest at ss 125 C.
 
@@ -63,7 +63,7 @@ A transient run of IN1's PMOS bank at ss 125 C, with a 1 % step of its reference
 
 ## Gate area and supply current
 
-The sixteen banks hold 2464 um2 of gate against 2500 um2.
+The tree's 15 banks hold 2464 um2 of gate against 2500 um2. The plan counts sixteen banks, but IN1 has no NMOS bank.
 
 | Supply current part | uA |
 |---|---|
@@ -218,18 +218,18 @@ PASS  IN pin at 200 nA, 1.08 V, ss -40 C: 0.375 V (at least 0.3 V)
 PASS  layer 1 offset estimate at -40 C: 1.992 nA (at most 2.3 nA)
 PASS  layer 2 offset estimate at -40 C: 2.012 nA (at most 2.3 nA)
 PASS  layer 3 offset estimate at -40 C: 2.053 nA (at most 2.3 nA)
-PASS  gate area of the sixteen banks: 2464.000 um2 (at most 2500 um2)
+PASS  gate area of the tree's 15 banks: 2464.000 um2 (at most 2500 um2)
 PASS  IN1 PMOS line time constant, transient over estimate: 0.060  (at most 0.3 )
-PASS  pMOS pair W/L 4 at ss_cold, Monte Carlo over formula: 0.040  (at most 0.25 )
-PASS  pMOS pair W/L 4 at ff_cold, Monte Carlo over formula: 0.041  (at most 0.25 )
-PASS  pMOS pair W/L 0.3 at ss_cold, Monte Carlo over formula: 0.135  (at most 0.25 )
-PASS  pMOS pair W/L 0.3 at ff_cold, Monte Carlo over formula: 0.137  (at most 0.25 )
-PASS  pMOS pair W/L 0.03 at ss_cold, Monte Carlo over formula: 0.089  (at most 0.25 )
-PASS  pMOS pair W/L 0.03 at ff_cold, Monte Carlo over formula: 0.078  (at most 0.25 )
-PASS  nMOS pair W/L 4 at ss_cold, Monte Carlo over formula: 0.039  (at most 0.25 )
-PASS  nMOS pair W/L 4 at ff_cold, Monte Carlo over formula: 0.030  (at most 0.25 )
-PASS  nMOS pair W/L 0.3 at ss_cold, Monte Carlo over formula: 0.075  (at most 0.25 )
-PASS  nMOS pair W/L 0.3 at ff_cold, Monte Carlo over formula: 0.079  (at most 0.25 )
-PASS  nMOS pair W/L 0.03 at ss_cold, Monte Carlo over formula: 0.086  (at most 0.25 )
-PASS  nMOS pair W/L 0.03 at ff_cold, Monte Carlo over formula: 0.089  (at most 0.25 )
+PASS  PMOS pair W/L 4 at ss_cold, Monte Carlo over formula: 0.040  (at most 0.25 )
+PASS  PMOS pair W/L 4 at ff_cold, Monte Carlo over formula: 0.041  (at most 0.25 )
+PASS  PMOS pair W/L 0.3 at ss_cold, Monte Carlo over formula: 0.135  (at most 0.25 )
+PASS  PMOS pair W/L 0.3 at ff_cold, Monte Carlo over formula: 0.137  (at most 0.25 )
+PASS  PMOS pair W/L 0.03 at ss_cold, Monte Carlo over formula: 0.089  (at most 0.25 )
+PASS  PMOS pair W/L 0.03 at ff_cold, Monte Carlo over formula: 0.078  (at most 0.25 )
+PASS  NMOS pair W/L 4 at ss_cold, Monte Carlo over formula: 0.039  (at most 0.25 )
+PASS  NMOS pair W/L 4 at ff_cold, Monte Carlo over formula: 0.030  (at most 0.25 )
+PASS  NMOS pair W/L 0.3 at ss_cold, Monte Carlo over formula: 0.075  (at most 0.25 )
+PASS  NMOS pair W/L 0.3 at ff_cold, Monte Carlo over formula: 0.079  (at most 0.25 )
+PASS  NMOS pair W/L 0.03 at ss_cold, Monte Carlo over formula: 0.086  (at most 0.25 )
+PASS  NMOS pair W/L 0.03 at ff_cold, Monte Carlo over formula: 0.089  (at most 0.25 )
 ```
