@@ -1,6 +1,12 @@
 # Current-mode primitives build
 
-PYTHON ?= python3
+# hdl21 installs on Python 3.10 to 3.12 only, so take the first of those on the PATH
+PYTHON_VERSION_OK := import sys; sys.exit(not (3, 10) <= sys.version_info[:2] <= (3, 12))
+ifndef PYTHON
+PYTHON := $(shell for candidate in python3 python3.12 python3.11 python3.10; do \
+	if command -v $$candidate >/dev/null 2>&1 && $$candidate -c '$(PYTHON_VERSION_OK)' 2>/dev/null; then \
+	echo $$candidate; break; fi; done)
+endif
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -15,6 +21,10 @@ all: venv netlists layouts
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
+	@if [ -z "$(PYTHON)" ]; then \
+		echo "make: ERROR hdl21 needs Python 3.10, 3.11 or 3.12, and none of python3, python3.12, python3.11 or python3.10 on the PATH is one"; \
+		exit 1; fi
+	@echo "make: setting up $(VENV) with $(PYTHON)"
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@

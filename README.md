@@ -9,7 +9,7 @@ Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (
 | ngspice 45, KLayout, Magic, Netgen | the chip machine image |
 | the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
 | `signoff` | the machine's sign-off command, which the project needs for sign-off |
-| Python 3.11 with venv | the system, and PyPI for the pinned packages in requirements.txt |
+| Python 3.10, 3.11 or 3.12 with venv | the system, and PyPI for the pinned packages in requirements.txt. hdl21 does not install on 3.13, so `make` takes the first of python3, python3.12, python3.11 and python3.10 that fits, and stops with a message when none does |
 
 Every package that the plan names is served. The schematics are hdl21 generators with ihp-hdl21, so the Jinja2 fallback is not used.
 
