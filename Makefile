@@ -35,7 +35,7 @@ netlists: venv
 
 # Layouts, build/gds/CELL.gds
 layouts:
-	klayout -zz -r currentmode/layout.py -rd out=build/gds
+	klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds
 
 # Guard ring check on every built layout
 check-guardring: venv

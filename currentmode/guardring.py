@@ -1,22 +1,20 @@
 """Guard ring check"""
 
-# Usage: python3 -m currentmode.guardring CELL.gds [MORE.gds ...]
-#    or: klayout -zz -r currentmode/guardring.py -rd gds="CELL.gds MORE.gds"
-#
-# Each GDS passes when every NMOS gate lies in the hole of one closed
-# ptap ring and every PMOS gate lies in the hole of one closed ntap ring.
-# The command exits 0 only when every file passes.
-
+import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/guardring.py")).resolve().parents[1]))
 
-# IHP SG13G2 layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+import klayout.db as db  # noqa: E402
+
+from currentmode.kit import ACTIV, GATPOLY, NWELL, PSD  # noqa: E402
+
+USAGE = ("python3 -m currentmode.guardring CELL.gds [MORE.gds ...]\n"
+         '   or: klayout -zz -r currentmode/guardring.py -rd gds="CELL.gds MORE.gds"')
+DESCRIPTION = ("Check that every NMOS gate of each GDS file lies in the hole of one closed ptap ring "
+               "and every PMOS gate in the hole of one closed ntap ring. "
+               "The command exits 0 only when every file passes.")
 
 # Array kinds
 KINDS = (
@@ -148,16 +146,21 @@ def check_file(path):
 def main(paths):
     """Check every file and return the exit code"""
     if not paths:
-        print("usage: python3 -m currentmode.guardring CELL.gds [MORE.gds ...]")
-        print('   or: klayout -zz -r currentmode/guardring.py -rd gds="CELL.gds MORE.gds"')
+        print(f"usage: {USAGE}")
         print("guardring FAIL: no GDS file given")
         return 2
     results = [check_file(path) for path in paths]
     return 0 if all(results) else 1
 
 
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m currentmode.guardring", usage=USAGE, description=DESCRIPTION)
+    parser.add_argument("gds", nargs="*", metavar="CELL.gds", help="GDS file to check")
+    return parser.parse_args(argv).gds
+
+
 if __name__ == "__main__":
     # Take the files from -rd gds=... under KLayout
     given = globals().get("gds")
-    arguments = given.replace(",", " ").split() if given is not None else sys.argv[1:]
+    arguments = given.replace(",", " ").split() if given is not None else parse_arguments(sys.argv[1:])
     sys.exit(main(arguments))

@@ -6,14 +6,11 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 from typing import Optional
 
-# Kit facts
-KIT = "ihp-sg13g2"
-SUPPORTED_KITS = (KIT,)
-MIN_WIDTH_UM = 0.15
-MIN_LENGTH_UM = 0.13
+from currentmode.kit import GRID_UM, KIT, MIN_LENGTH_UM, MIN_WIDTH_UM, NMOS_MODEL, PMOS_MODEL, SUPPORTED_KITS
+
+# Project limits
 MAX_UNIT_LENGTH_UM = 10.0
 MAX_COPIES = 10
-GRID_UM = 0.005
 
 
 class RecordError(ValueError):
@@ -69,7 +66,7 @@ class Mirror:
 
     @property
     def model(self):
-        return "sg13_lv_pmos" if self.polarity == "p" else "sg13_lv_nmos"
+        return PMOS_MODEL if self.polarity == "p" else NMOS_MODEL
 
     @property
     def supply(self):

@@ -237,7 +237,7 @@ def remove_top_bar(source, target):
 def test_generated_layout(tmp_path, cell):
     # Build the layout with the project's generator
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
-    command = [klayout_program(), "-zz", "-r", "currentmode/layout.py", "-rd", f"cell={cell}", "-rd", f"out={tmp_path}"]
+    command = [klayout_program(), "-zz", "-r", "currentmode/layout/__main__.py", "-rd", f"cell={cell}", "-rd", f"out={tmp_path}"]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
     print(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout + result.stderr

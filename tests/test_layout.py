@@ -32,7 +32,7 @@ KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "lib
 
 def run_layout(out, *arguments, environment=None):
     """Run the layout generator under KLayout and return the finished process"""
-    command = ["klayout", "-zz", "-r", str(ROOT / "currentmode" / "layout.py"), "-rd", f"out={out}", *arguments]
+    command = ["klayout", "-zz", "-r", str(ROOT / "currentmode" / "layout" / "__main__.py"), "-rd", f"out={out}", *arguments]
     if environment is None:
         environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
     return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=300)

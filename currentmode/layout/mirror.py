@@ -1,54 +1,24 @@
-"""Mirror layout generator"""
+"""Mirror layout"""
 
-import os
-import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
-sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout.py")).resolve().parent.parent))
-
-from currentmode import records as cellrecords  # noqa: E402
-from currentmode import pattern  # noqa: E402
+from currentmode import pattern
+from currentmode import records as cellrecords
+from currentmode.kit import (
+    ACTIV, ACTIV_SPACE, CONTACT, CONTACT_ACTIV, CONTACT_GATE, GATPOLY, METAL1, METAL1_PIN, METAL1_SPACE,
+    METAL1_TEXT, METAL2, METAL2_MIN_LENGTH, METAL2_SPACE, METAL2_WIDTH, METAL3, METAL3_PIN, METAL3_TEXT,
+    METAL3_WIDTH, NWELL, NWELL_TAP, POLY_ACTIV, POLY_ENDCAP, POLY_OVER_CONTACT, POLY_SPACE, PSD, PSD_TAP,
+    VIA, VIA1, VIA2, VIA_ENDCAP,
+)
+from currentmode.layout.helpers import (
+    RING, RING_METAL_INSET, STRIPE, Drawing, LayoutError, box, um, write_gds,
+)
 
 # The units are drawn from the kit's layers rather than its PCells. A PCell
 # contacts every diffusion, so series units could not share an uncontacted
 # inner node. The ring is built from the kit's ptap1 and ntap1 PCells, and an
 # ntap1 must be 1 um wide to pass NBL.a.
-
-# Layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-NWELL = (31, 0)
-
-# Kit rules, nm
-CONTACT = 160             # Cnt.a
-CONTACT_SPACE = 200       # Cnt.b is 180
-CONTACT_GATE = 110        # Cnt.f
-CONTACT_ACTIV = 70        # Cnt.c
-ACTIV_SPACE = 210         # Act.b
-POLY_ENDCAP = 180         # Gat.c
-POLY_ACTIV = 70           # Gat.d
-POLY_SPACE = 180          # Gat.b
-POLY_OVER_CONTACT = 70    # Cnt.d
-METAL1_SPACE = 180        # M1.b
-VIA = 190                 # V1.a, V2.a
-VIA_ENDCAP = 50           # V1.c1, M2.c1, V2.c1, M3.c1
-NWELL_TAP = 240           # NW.e
-PSD_TAP = 30              # pSD.c1 and pSD.d1
 
 # Diffusion columns between gates, nm
 END = CONTACT_GATE + CONTACT + CONTACT_ACTIV            # contacted island end, 340
@@ -63,18 +33,17 @@ COLUMN_WIDTH = {"inner": SHARED, "shared": SHARED, "break": BREAK, "end": BREAK,
 MIN_ROW_GAP = 300
 DUMMY_WIDTH = 300
 DUMMY_LENGTH = 500
-STRIPE = 210              # Metal1 over a contact column, a Via1 landing
 STRIPE_INSET = 20         # Metal1 stripe ends inside the diffusion
-TRACK = 200               # Metal2 track, M2.a
+TRACK = METAL2_WIDTH        # Metal2 track
 TRACK_PITCH = 420
 MIN_TRACKS = 2
 MAX_TRACKS = 4
-TRUNK = 200               # Metal3 trunk, M3.a
+TRUNK = METAL3_WIDTH        # Metal3 trunk
 TRUNK_PITCH = 420
 TRUNK_CLEARANCE = 300     # trunks keep their Via2 clear of the Via1 columns
 STUB_END = VIA // 2 + VIA_ENDCAP                        # Metal2 beyond a via centre, 145
-STUB_SPACE = 210          # M2.b
-STUB_MIN = 720            # M2.d, 0.144 um2 at the track width
+STUB_SPACE = METAL2_SPACE
+STUB_MIN = METAL2_MIN_LENGTH  # Metal2 stub at the track width
 DIODE_OFFSET = 450        # Via1 beside the reference's Via2 on the gate bus
 GATE_BUS = CONTACT + 2 * VIA_ENDCAP                     # gate bus above the top row's stripes
 GATE_CONTACT_PITCH = 720
@@ -85,10 +54,6 @@ GATE_CONTACT_PITCH = 720
 BOTTOM_DUMMY_HIGH = POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP  # below the bottom unit row, 540
 TOP_BAR = 200
 BOTTOM_BAR = CONTACT + 2 * POLY_OVER_CONTACT           # one contact row
-RING = 1000               # tap ring width, NBL.a for an ntap1
-RING_METAL_INSET = 80
-RING_CORNER_GAP = 200     # keeps the contacts of two bars apart at a corner (Cnt.b)
-LIBRARY = "SG13_dev"
 RING_MARGIN = 100         # taken beyond every spacing rule of the ring
 NWELL_MARGIN = 60
 PIN = 400
@@ -96,20 +61,8 @@ PIN = 400
 ASPECT_LIMIT = 8.0
 
 
-class LayoutError(RuntimeError):
-    """A layout that cannot be drawn"""
-
-
 class RouteError(LayoutError):
     """An array shape whose nets do not fit on the tracks"""
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def um(value_um):
-    return int(round(value_um * 1000))
 
 
 @dataclass
@@ -385,41 +338,13 @@ def best_plan(record):
     raise LayoutError(f"{record.name}: no array shape can be placed and routed ({detail})")
 
 
-class MirrorLayout:
+class MirrorLayout(Drawing):
     """Draws one mirror record into a new layout"""
 
     def __init__(self, record, plan=None):
         self.record = record
         self.plan = plan or best_plan(record)
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(record.name)
-
-    # Drawing helpers
-    def shape(self, layer, shape_box):
-        self.top.shapes(self.layout.layer(*layer)).insert(shape_box)
-
-    def text(self, layer, label, x, y):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(label, db.Trans(x, y)))
-
-    def contact(self, x, y):
-        half = CONTACT // 2
-        self.shape(CONT, box(x - half, y - half, x + half, y + half))
-
-    def via(self, layer, x, y):
-        half = VIA // 2
-        self.shape(layer, box(x - half, y - half, x + half, y + half))
-
-    def contact_column(self, x, low, high, reach):
-        """Draw a column of diffusion contacts with its Metal1 stripe, reach beyond the diffusion"""
-        span = high - low - 2 * CONTACT_ACTIV
-        count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
-        used = count * CONTACT + (count - 1) * CONTACT_SPACE
-        first = low + CONTACT_ACTIV + (span - used) // 2 // 5 * 5 + CONTACT // 2
-        for index in range(count):
-            self.contact(x, first + index * (CONTACT + CONTACT_SPACE))
-        self.shape(METAL1, box(x - STRIPE // 2, low - reach, x + STRIPE // 2, high + reach))
+        super().__init__(record.name)
 
     def draw(self):
         self.draw_units()
@@ -529,8 +454,7 @@ class MirrorLayout:
             self.shape(METAL3, box(trunk.x - TRUNK // 2, trunk.low, trunk.x + TRUNK // 2, trunk.high))
             if net in self.record.devices:
                 pin = box(trunk.x - TRUNK // 2, trunk.high - PIN, trunk.x + TRUNK // 2, trunk.high)
-                self.shape(METAL3_PIN, pin)
-                self.text(METAL3_TEXT, net, pin.center().x, pin.center().y)
+                self.pin(METAL3_PIN, METAL3_TEXT, net, pin)
 
         # Reference drain to the gate bus
         trunk = plan.trunks[self.record.devices[0]]
@@ -543,43 +467,15 @@ class MirrorLayout:
         self.via(VIA1, trunk.x + offset, y)
 
     def draw_ring(self):
-        """Place four tap bars of the kit's PCell and close their corners with plain Activ"""
+        """Draw the tap ring around the array, with the supply pin on its bottom bar"""
         plan = self.plan
-        left, bottom, right, top = plan.ring_box
-        tap = "ntap1" if self.record.polarity == "p" else "ptap1"
-        span = (right - left) / 1000
-        side = (top - bottom - 2 * RING - 2 * RING_CORNER_GAP) / 1000
-        horizontal = self.layout.create_cell(tap, LIBRARY, {"w": f"{span:.3f}u", "l": f"{RING / 1000:.3f}u"})
-        vertical = self.layout.create_cell(tap, LIBRARY, {"w": f"{RING / 1000:.3f}u", "l": f"{side:.3f}u"})
-        if horizontal is None or vertical is None:
-            raise LayoutError(f"{self.record.name}: the kit's PCell library {LIBRARY} is not loaded "
-                              "(set KLAYOUT_PATH to the kit's klayout folder)")
-        side_bottom = bottom + RING + RING_CORNER_GAP
-        for cell, x, y in ((horizontal, left, bottom), (horizontal, left, top - RING),
-                           (vertical, left, side_bottom), (vertical, right - RING, side_bottom)):
-            self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-
-        # Fill the corner gaps
-        for x in (left, right - RING):
-            for y in (bottom + RING, top - RING - RING_CORNER_GAP):
-                self.shape(ACTIV, box(x, y, x + RING, y + RING_CORNER_GAP))
-                if tap == "ptap1":
-                    self.shape(PSD, box(x - PSD_TAP, y, x + RING + PSD_TAP, y + RING_CORNER_GAP))
-
-        # Join the bars' Metal1 into one frame, since the PCells leave notches at the corners
-        inset = RING_METAL_INSET
-        for frame in (box(left + inset, bottom + inset, right - inset, bottom + RING - inset),
-                      box(left + inset, top - RING + inset, right - inset, top - inset),
-                      box(left + inset, bottom + inset, left + RING - inset, top - inset),
-                      box(right - RING + inset, bottom + inset, right - inset, top - inset)):
-            self.shape(METAL1, frame)
+        self.tap_ring(plan.ring_box, self.record.polarity)
         outer_left, outer_bottom, outer_right, outer_top = plan.ring_box
         bottom = plan.hole[1]
 
         # Supply pin on the bottom bar
         pin = box(outer_right - RING - 2 * PIN, outer_bottom + RING_METAL_INSET, outer_right - RING, bottom - RING_METAL_INSET)
-        self.shape(METAL1_PIN, pin)
-        self.text(METAL1_TEXT, self.record.supply, pin.center().x, pin.center().y)
+        self.pin(METAL1_PIN, METAL1_TEXT, self.record.supply, pin)
 
     def draw_well(self):
         """Draw the NWell and the pSD implant of a PMOS array"""
@@ -590,73 +486,8 @@ class MirrorLayout:
         self.shape(PSD, box(left + PSD_TAP, bottom + PSD_TAP, right - PSD_TAP, top - PSD_TAP))
 
 
-def write_gds(layout, path):
-    """Write GDS through a temporary file, so a failed run leaves no cell"""
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    partial = path.with_name(path.name + ".partial")
-    layout.write(str(partial), options)
-    os.replace(partial, path)
-    return path
-
-
 def generate(record, out_folder):
     """Validate one record, draw it and write CELL.gds"""
     cellrecords.validate(record)
     layout = MirrorLayout(record).draw()
     return write_gds(layout, Path(out_folder) / f"{record.name}.gds")
-
-
-def main():
-    started = time.monotonic()
-    out_folder = Path(globals().get("out", "build/gds"))
-    chosen = globals().get("cell")
-    records_file = globals().get("records")
-
-    # Records
-    try:
-        chosen_records = cellrecords.load_records(records_file) if records_file else cellrecords.mirror_records()
-    except (OSError, ValueError, TypeError) as error:
-        print(f"layout: ERROR {error}", flush=True)
-        return 1
-    if chosen:
-        names = set(chosen.split(","))
-        chosen_records = [record for record in chosen_records if record.name in names]
-        if not chosen_records:
-            print(f"layout: ERROR no record named {chosen}", flush=True)
-            return 1
-
-    # Check and plan every record before anything is written
-    plans = {}
-    try:
-        for record in chosen_records:
-            try:
-                cellrecords.validate(record)
-            except TypeError as error:
-                raise cellrecords.RecordError(record.name, f"unreadable values ({error})") from None
-            plans[record.name] = best_plan(record)
-    except (cellrecords.RecordError, LayoutError) as error:
-        print(f"layout: ERROR {error}", flush=True)
-        return 1
-
-    # Stop before writing when the kit's PCells are not loaded
-    if db.Library.library_by_name(LIBRARY) is None:
-        print(f"layout: ERROR the kit's PCell library {LIBRARY} is not loaded; set KLAYOUT_PATH to "
-              "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout", flush=True)
-        return 1
-
-    # Cells
-    out_folder.mkdir(parents=True, exist_ok=True)
-    for record in chosen_records:
-        plan = plans[record.name]
-        layout = MirrorLayout(record, plan).draw()
-        path = write_gds(layout, out_folder / f"{record.name}.gds")
-        width = (plan.cell_box[2] - plan.cell_box[0]) / 1000
-        height = (plan.cell_box[3] - plan.cell_box[1]) / 1000
-        print(f"layout: wrote {path}, {plan.rows} x {plan.columns} slots, {width:.2f} x {height:.2f} um", flush=True)
-    print(f"layout: wrote {len(chosen_records)} layouts in {time.monotonic() - started:.1f} s", flush=True)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,58 @@
+"""IHP SG13G2 kit facts"""
+
+# Kit
+KIT = "ihp-sg13g2"
+SUPPORTED_KITS = (KIT,)
+TECHNOLOGY = "sg13g2"
+DBU_UM = 0.001
+GRID_UM = 0.005
+
+# Devices, um
+NMOS_MODEL = "sg13_lv_nmos"
+PMOS_MODEL = "sg13_lv_pmos"
+MIN_WIDTH_UM = 0.15
+MIN_LENGTH_UM = 0.13
+
+# PCells
+PCELL_LIBRARY = "SG13_dev"
+PTAP_PCELL = "ptap1"
+NTAP_PCELL = "ntap1"
+
+# Layers, (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+
+# Rules, nm
+CONTACT = 160             # Cnt.a
+CONTACT_SPACE = 200       # Cnt.b is 180
+CONTACT_GATE = 110        # Cnt.f
+CONTACT_ACTIV = 70        # Cnt.c
+ACTIV_SPACE = 210         # Act.b
+POLY_ENDCAP = 180         # Gat.c
+POLY_ACTIV = 70           # Gat.d
+POLY_SPACE = 180          # Gat.b
+POLY_OVER_CONTACT = 70    # Cnt.d
+METAL1_SPACE = 180        # M1.b
+METAL2_WIDTH = 200        # M2.a
+METAL2_SPACE = 210        # M2.b
+METAL2_MIN_LENGTH = 720   # M2.d, 0.144 um2 at the minimum width
+METAL3_WIDTH = 200        # M3.a
+VIA = 190                 # V1.a, V2.a
+VIA_ENDCAP = 50           # V1.c1, M2.c1, V2.c1, M3.c1
+NWELL_TAP = 240           # NW.e
+PSD_TAP = 30              # pSD.c1 and pSD.d1
+NTAP_MIN_WIDTH = 1000     # NBL.a, for an ntap1

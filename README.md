@@ -17,7 +17,9 @@ Every package that the plan names is served. The schematics are hdl21 generators
 
 Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21, ihp-hdl21, Jinja2, NumPy, pytest and klayout packages. It then writes every schematic netlist to build/spice/CELL.spice and every layout to build/gds/CELL.gds, and prints the time that each step took.
 
-Run `make test` to run the tests and the guard ring check on every layout.
+You build the layouts alone with `make layouts`, which runs `klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds`. You can add `-rd cell=NAME[,NAME]` to build some cells only, or `-rd records=FILE` to build from your own JSON records.
+
+Run `make test` to run the tests and the guard ring check on every layout. You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
 
 Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
 
@@ -39,8 +41,9 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | Path | Contents |
 |---|---|
 | currentmode/records.py | one parameter record a cell, read by both generators |
-| currentmode/schematic.py | hdl21 schematic generator |
-| currentmode/layout.py | klayout.db layout generator, run under `klayout -zz` |
+| currentmode/kit.py | the kit's layers, rules, PCell and model names |
+| currentmode/schematic/ | hdl21 schematic generator, one module a cell family |
+| currentmode/layout/ | klayout.db layout generator, run under `klayout -zz`, with drawing helpers and one module a cell family |
 | currentmode/pattern.py | common-centroid placement of series units |
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |

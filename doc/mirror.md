@@ -32,7 +32,7 @@ To build one size only, name the cell.
 
 ```
 .venv/bin/python -m currentmode.schematic --out build/spice --cell mirror_p7
-klayout -zz -r currentmode/layout.py -rd out=build/gds -rd cell=mirror_p7
+klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds -rd cell=mirror_p7
 ```
 
 To build a size that the library does not list, write the records as a JSON list and pass the file to both generators. The unit fields at the top level (unit_width_um, unit_length_um, parallel and series) size every device, and the objects reference, copy and feed change them for one kind. A feed gives the last copy its own size.
@@ -45,7 +45,7 @@ To build a size that the library does not list, write the records as a JSON list
 
 ```
 .venv/bin/python -m currentmode.schematic --out build/spice --records my_mirrors.json
-klayout -zz -r currentmode/layout.py -rd out=build/gds -rd records=my_mirrors.json
+klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds -rd records=my_mirrors.json
 ```
 
 Both generators check every record before they write anything. A record that breaks a rule stops the build with a message that names the record, the device kind and the rule, and no file is written for it. The rules are 1 to 10 copies, a unit width of at least 0.15 um, a unit length of 0.13 to 10 um on the 5 nm grid, at least one unit in series and in parallel, an even number of units a device, one unit size for the whole bank, and a kit that is on this machine.
