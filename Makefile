@@ -52,10 +52,7 @@ sizing: venv
 	$(PYTHON) benches/sizing_mismatch.py --out $(SIZING)
 	$(VENV_PYTHON) -m currentmode.sizing geometries --out $(SIZING)/geometries.csv
 	$(PYTHON) benches/sizing_sweeps.py --out $(SIZING) --only table --geometries $(SIZING)/geometries.csv
-	$(VENV_PYTHON) -m currentmode.sizing line-deck --out $(SIZING)/line/line.sp
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SIZING)/line/.spiceinit
-	echo "set num_threads=1" >> $(SIZING)/line/.spiceinit
-	cd $(SIZING)/line && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b line.sp > line.log 2>&1
+	$(VENV_PYTHON) -m currentmode.sizing line --out $(SIZING)/line
 	$(VENV_PYTHON) -m currentmode.sizing report --sweeps $(SIZING) --out doc/sizing.md
 
 test: all

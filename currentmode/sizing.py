@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from currentmode import spice
+
 # Study limits from the plan
 NMOS_GATE_MIN_V = 0.1
 PIN_MIN_V = 0.3
@@ -670,11 +672,11 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     geometry = sub.add_parser("geometries", help="write the geometries that the device sweep must cover")
     geometry.add_argument("--out", required=True)
-    deck = sub.add_parser("line-deck", help="write the transient deck of the gate line check")
-    deck.add_argument("--out", required=True)
+    line = sub.add_parser("line", help="write and run the transient deck of the gate line check")
+    line.add_argument("--out", required=True, help="run folder")
     report = sub.add_parser("report", help="check the table against the sweeps and write the report")
     report.add_argument("--sweeps", default="build/sizing")
-    report.add_argument("--line-log", help="log of the gate line transient run (default SWEEPS/line/line.log)")
+    report.add_argument("--line-log", help="log of the gate line transient run (default SWEEPS/line/run.log)")
     report.add_argument("--out", help="Markdown file (default standard output)")
     arguments = parser.parse_args(argv)
 
@@ -689,16 +691,16 @@ def main(argv=None):
             print(f"sizing: wrote {len(study_geometries())} geometries to {arguments.out}", file=sys.stderr)
             return 0
 
-        if arguments.command == "line-deck":
-            Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(arguments.out).write_text(line_deck_text())
-            print(f"sizing: wrote {arguments.out}", file=sys.stderr)
+        if arguments.command == "line":
+            print(f"sizing: running the gate line transient in {arguments.out}", file=sys.stderr)
+            values = spice.run_deck(arguments.out, line_deck_text(), ["line_tau_us"], SizingError)
+            print(f"sizing: line_tau_us = {values['line_tau_us']:.4g}", file=sys.stderr)
             return 0
 
         # Report and conditions
         print(f"sizing: reading sweeps from {arguments.sweeps}", file=sys.stderr)
         sweeps = Sweeps.read(arguments.sweeps)
-        line_tau_us = read_line_tau(arguments.line_log or Path(arguments.sweeps) / "line" / "line.log")
+        line_tau_us = read_line_tau(arguments.line_log or Path(arguments.sweeps) / "line" / "run.log")
         found = conditions(sweeps, TABLE, line_tau_us)
         for condition in found:
             print(condition.line())
