@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring area sizing test clean
+.PHONY: all venv netlists layouts check-guardring check-leakage area sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -41,7 +41,16 @@ layouts:
 check-guardring: venv
 	$(VENV_PYTHON) -m currentmode.guardring $(wildcard build/gds/*.gds)
 
-# Gate and cell area of every mirror, from the last signoff run
+# Node leakage of the switch against the plan's budgets, the plot kept in build
+check-leakage: venv netlists
+	$(VENV_PYTHON) benches/switch_leakage.py --out build/switch_leakage --plot build/switch_leakage/switch_leakage.svg
+
+# Datasheet plots, the pair's from the last signoff run
+datasheet-plots: venv netlists
+	$(VENV_PYTHON) benches/switch_leakage.py --out build/switch_leakage --plot doc/switch_leakage.svg
+	$(VENV_PYTHON) benches/pair_histogram.py build/signoff/primitives/spec/pair_mc --plot doc/pair_histogram.svg
+
+# Gate and cell area of every cell, from the last signoff run
 area: venv
 	$(VENV_PYTHON) -m currentmode.area build/signoff/primitives/report.json
 
@@ -58,6 +67,7 @@ sizing: venv
 test: all
 	$(VENV_PYTHON) -m pytest -v tests
 	$(MAKE) check-guardring
+	$(MAKE) check-leakage
 
 clean:
 	rm -rf build

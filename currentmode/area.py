@@ -55,7 +55,7 @@ def read_areas(path):
 
 
 def area_rows(areas, library=None):
-    """Return (cell, gate, cell area, density) for every mirror with a figure"""
+    """Return (cell, gate, cell area, density) for every cell with a figure"""
     library = library or records.records_by_name()
     rows = []
     for name, record in library.items():
@@ -78,7 +78,7 @@ def tree_total(areas, library=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m currentmode.area",
-                                     description="Print each mirror's gate and cell area, and the tree's banks against their share of the tile.")
+                                     description="Print each cell's gate and cell area, and the tree's banks against their share of the tile.")
     parser.add_argument("report", nargs="?", default=str(REPORT), help=f"signoff report (default {REPORT})")
     arguments = parser.parse_args(argv)
 

@@ -178,7 +178,7 @@ def place(record, columns, rows):
     upper = list(range(rows // 2 - 1, -1, -1))
 
     for device in order_devices(record):
-        first, second = device_segments(device, record.size(device), record.supply)
+        first, second = device_segments(device, record.size(device), record.source)
         length = len(first)
         placed = False
 
@@ -212,6 +212,54 @@ def place(record, columns, rows):
         raise PatternError(f"{record.name}: a column of {rows} x {columns} slots stays empty")
 
     orient(placement, record.supply)
+    return placement
+
+
+def device_run(device, size, source):
+    """Every unit of one device as one run, chains alternately reversed so that neighbours share a node"""
+    units, nets, contacted = [], [], []
+    for chain in range(1, size.parallel + 1):
+        chain_units, chain_nets_, chain_contacts = run(device, chain, size.series, source, forward=bool(chain % 2))
+        units += chain_units
+        if nets:
+            chain_nets_, chain_contacts = chain_nets_[1:], chain_contacts[1:]
+        nets += chain_nets_
+        contacted += chain_contacts
+    return units, nets, contacted
+
+
+def pair_rows(record):
+    """Row counts that split each device of a pair into whole pieces a row and side"""
+    half = record.device.units // 2
+    return [rows for rows in range(1, half + 1) if half % rows == 0]
+
+
+def place_pair(record, rows):
+    """Place a pair in rows of ABBA, every column one device through all rows
+
+    Each device is cut into 2 x rows pieces along its run of units. Row r
+    holds pieces 2r + 1 and 2r + 2 of each device, A in the outer quarters
+    and B in the inner ones, so both devices fill point-symmetric slots and
+    share one centroid. The cuts are contacted nodes joined by metal, except
+    where B's two pieces of a row abut and share their node.
+    """
+    if rows not in pair_rows(record):
+        raise PatternError(f"{record.name}: {record.device.units} units a device do not split into {rows} rows")
+    size = record.device
+    group = size.units // (2 * rows)
+    columns = 4 * group
+    first_device, second_device = record.devices
+    pieces = [[] for _ in range(rows)]
+    for device, starts in ((first_device, (0, 3 * group)), (second_device, (group, 2 * group))):
+        units, nets, contacted = device_run(device, size, record.source)
+        for row in range(rows):
+            for side, start in enumerate(starts):
+                first = (2 * row + side) * group
+                segment = Segment(units[first:first + group], nets[first:first + group + 1],
+                                  [True] + contacted[first + 1:first + group] + [True])
+                pieces[row].append((start, segment))
+    placement = Placement(rows, columns, [sorted(row, key=lambda piece: piece[0]) for row in pieces])
+    orient(placement, record.source)
     return placement
 
 

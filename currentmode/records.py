@@ -48,8 +48,20 @@ class Device:
         return self.units * self.unit_width_um * self.unit_length_um
 
 
+class Polarised:
+    """Model and supply of a cell of one polarity"""
+
+    @property
+    def model(self):
+        return PMOS_MODEL if self.polarity == "p" else NMOS_MODEL
+
+    @property
+    def supply(self):
+        return "VDD" if self.polarity == "p" else "VSS"
+
+
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(Polarised):
     """A reference device and N copies, each its own device with its own pin
 
     The reference and the copies may differ in size. When feed is given, the
@@ -64,18 +76,21 @@ class Mirror:
     feed: Optional[Device] = None
     kit: str = KIT
 
-    @property
-    def model(self):
-        return PMOS_MODEL if self.polarity == "p" else NMOS_MODEL
 
     @property
-    def supply(self):
-        return "VDD" if self.polarity == "p" else "VSS"
+    def source(self):
+        """Net at the source end of every chain"""
+        return self.supply
 
     @property
     def devices(self):
         """Device names in cell order: the reference first, then each copy"""
         return ["IN"] + [f"OUT{k}" for k in range(1, self.copies + 1)]
+
+    @property
+    def gates(self):
+        """Gate net of each device: the reference's drain, through the diode"""
+        return {device: "IN" for device in self.devices}
 
     @property
     def ports(self):
@@ -101,6 +116,75 @@ class Mirror:
         return sum(self.size(device).gate_area_um2 for device in self.devices)
 
 
+@dataclass(frozen=True)
+class Pair(Polarised):
+    """Two matched devices with their own gates and drains and one common source
+
+    The devices are named after their drains, DA and DB, with the gates GA and
+    GB. The body is the ring's supply, and the source S is a pin of its own, so
+    the cell serves as a differential pair or as two matched current sources.
+    """
+
+    name: str
+    polarity: str
+    device: Device
+    kit: str = KIT
+
+
+    @property
+    def source(self):
+        return "S"
+
+    @property
+    def devices(self):
+        return ["DA", "DB"]
+
+    @property
+    def gates(self):
+        return {"DA": "GA", "DB": "GB"}
+
+    @property
+    def ports(self):
+        return ["DA", "GA", "DB", "GB", "S", self.supply]
+
+    def kinds(self):
+        return [("device", self.device)]
+
+    def size(self, device):
+        return self.device
+
+    @property
+    def gate_area_um2(self):
+        return 2 * self.device.gate_area_um2
+
+
+@dataclass(frozen=True)
+class Switch:
+    """A transmission gate between A and B with its own enable inverter
+
+    EN high turns the gate on. The inverter drives the PMOS gate.
+    """
+
+    name: str
+    nmos: Device
+    pmos: Device
+    inverter_nmos: Device
+    inverter_pmos: Device
+    kit: str = KIT
+
+    @property
+    def ports(self):
+        return ["A", "B", "EN", "VDD", "VSS"]
+
+    def kinds(self):
+        return [("nmos", self.nmos), ("pmos", self.pmos),
+                ("inverter nmos", self.inverter_nmos), ("inverter pmos", self.inverter_pmos)]
+
+    @property
+    def gate_area_um2(self):
+        return sum(device.gate_area_um2 for _, device in self.kinds())
+
+
 def kit_root(kit):
     """Return the kit's folder under PDK_ROOT, or None"""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -117,8 +201,11 @@ def whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def validate_device(name, kind, device):
-    """Raise RecordError for the first rule that one device breaks"""
+def validate_device(name, kind, device, centroid=True):
+    """Raise RecordError for the first rule that one device breaks
+
+    The centroid rules hold for bank and pair devices, not for single devices.
+    """
     prefix = f"{kind} device:"
 
     # Unit counts
@@ -140,6 +227,8 @@ def validate_device(name, kind, device):
         raise RecordError(name, f"{prefix} unit sizes must lie on the {GRID_UM} um grid")
 
     # Common centroid
+    if not centroid:
+        return
     if device.parallel % 2 and device.parallel > 1:
         raise RecordError(name, f"{prefix} units in parallel must be 1 or even for a common centroid, not {device.parallel}")
     if device.units % 2:
@@ -155,10 +244,16 @@ def validate(record):
     if record.kit not in SUPPORTED_KITS or kit_root(record.kit) is None:
         raise RecordError(name, f"kit '{record.kit}' is not on this machine (PDK_ROOT holds no such kit)")
 
+    # Switch devices
+    if isinstance(record, Switch):
+        for kind, device in record.kinds():
+            validate_device(name, kind, device, centroid=False)
+        return record
+
     # Polarity and copies
     if record.polarity not in ("p", "n"):
         raise RecordError(name, f"polarity must be 'p' or 'n', not '{record.polarity}'")
-    if not whole(record.copies) or not 1 <= record.copies <= MAX_COPIES:
+    if isinstance(record, Mirror) and (not whole(record.copies) or not 1 <= record.copies <= MAX_COPIES):
         raise RecordError(name, f"copies must be 1 to {MAX_COPIES}, not {record.copies}")
 
     # Device sizes
@@ -193,8 +288,31 @@ def mirror_records():
     return records
 
 
+# Pair and switch sizes, from the size table of the sizing study
+PAIR_SIZES = {"p": PMOS_COPY, "n": NMOS_COPY}
+SWITCH_NMOS = Device(unit_width_um=0.15, unit_length_um=0.13)
+SWITCH_PMOS = Device(unit_width_um=0.15, unit_length_um=2.0)
+INVERTER_NMOS = Device(unit_width_um=0.15, unit_length_um=0.13)
+INVERTER_PMOS = Device(unit_width_um=0.3, unit_length_um=0.13)
+
+
+def pair_records():
+    """pair_p and pair_n, each device at the bank copy's size"""
+    return [Pair(name=f"pair_{polarity}", polarity=polarity, device=PAIR_SIZES[polarity]) for polarity in ("p", "n")]
+
+
+def switch_records():
+    return [Switch(name="switch_tg", nmos=SWITCH_NMOS, pmos=SWITCH_PMOS,
+                   inverter_nmos=INVERTER_NMOS, inverter_pmos=INVERTER_PMOS)]
+
+
+def library_records():
+    """Every cell of the library in build order"""
+    return mirror_records() + pair_records() + switch_records()
+
+
 def records_by_name():
-    return {record.name: record for record in mirror_records()}
+    return {record.name: record for record in library_records()}
 
 
 # Records files

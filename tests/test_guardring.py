@@ -233,7 +233,7 @@ def remove_top_bar(source, target):
     return len(doomed)
 
 
-@pytest.mark.parametrize("cell", ["mirror_p2", "mirror_n2"])
+@pytest.mark.parametrize("cell", ["mirror_p2", "mirror_n2", "pair_p", "pair_n"])
 def test_generated_layout(tmp_path, cell):
     # Build the layout with the project's generator
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))

@@ -1,4 +1,4 @@
-"""Mirror layout tests"""
+"""Mirror and pair layout tests"""
 
 import json
 import os
@@ -101,8 +101,8 @@ def extract(path):
 
 
 def device_units(record, devices):
-    """Trace each device's units from its pin through its chains to the supply"""
-    supply = record.supply
+    """Trace each device's units from its pin through its chains to the source"""
+    supply = record.source
     pins = set(record.ports)
     units = [device for device in devices if device[0] != device[2]]
     traced = {}
@@ -143,7 +143,7 @@ def check_layout(path, record):
         # Units, sizes and gate net
         assert len(found) == size.units, f"{record.name} {name}: {len(found)} units, not {size.units}"
         for source, gate, drain, width, length, _ in found:
-            assert gate == "IN", f"{record.name} {name}: a unit's gate is on {gate}"
+            assert gate == record.gates[name], f"{record.name} {name}: a unit's gate is on {gate}"
             assert width == pytest.approx(size.unit_width_um) and length == pytest.approx(size.unit_length_um), \
                 f"{record.name} {name}: unit W {width} L {length}"
 
@@ -153,7 +153,7 @@ def check_layout(path, record):
             touching = sum((unit[0] == net) + (unit[2] == net) for unit in units)
             assert touching == 2, f"{record.name} {name}: inner node {net} touches {touching} diffusions"
         on_drain = sum((unit[0] == name) + (unit[2] == name) for unit in found)
-        on_supply = sum((unit[0] == record.supply) + (unit[2] == record.supply) for unit in found)
+        on_supply = sum((unit[0] == record.source) + (unit[2] == record.source) for unit in found)
         assert on_drain == size.parallel and on_supply == size.parallel, f"{record.name} {name}: chain ends"
 
         # Centroid of every unit, series units included
@@ -165,9 +165,28 @@ def check_layout(path, record):
     print(f"{record.name}: {', '.join(summary)} units, centre {centre}")
 
 
-@pytest.mark.parametrize("record", records.mirror_records(), ids=lambda record: record.name)
+@pytest.mark.parametrize("record", records.mirror_records() + records.pair_records(), ids=lambda record: record.name)
 def test_every_device_centred(layouts, record):
     check_layout(layouts / f"{record.name}.gds", record)
+
+
+@pytest.mark.parametrize("record", records.pair_records(), ids=lambda record: record.name)
+def test_pair_rows_are_abba(layouts, record):
+    # Sort each row's unit gates by x and name their devices
+    _, devices = extract(layouts / f"{record.name}.gds")
+    traced, _ = device_units(record, devices)
+    owner = {unit[5]: name for name, (found, _) in traced.items() for unit in found}
+    rows = {}
+    for (x, y), name in owner.items():
+        rows.setdefault(y, []).append((x, name))
+    for y, line in sorted(rows.items()):
+        order = [name for _, name in sorted(line)]
+        print(f"{record.name} row at y {y} nm: {' '.join(order)}")
+
+        # Check A in the outer quarters and B in the inner ones
+        quarter = len(order) // 4
+        assert len(order) == 4 * quarter
+        assert order == ["DA"] * quarter + ["DB"] * 2 * quarter + ["DA"] * quarter
 
 
 def test_variant_sizes(tmp_path):

@@ -1,4 +1,4 @@
-"""Mirror schematic generator tests"""
+"""Schematic generator tests"""
 
 import json
 import re
@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from currentmode import records  # noqa: E402
 
-RECORDS = records.mirror_records()
+RECORDS = records.mirror_records() + records.pair_records()
+LIBRARY = records.library_records()
 
 # Bad records and the rule each one breaks
 BAD_CASES = {
@@ -100,24 +101,24 @@ def test_run_reports_count_and_time(library):
     # Read the closing line
     match = re.search(r"^wrote (\d+) netlists in ([0-9.]+) s$", result.stdout, re.MULTILINE)
     assert match, f"no closing line in:\n{result.stdout}"
-    assert int(match[1]) == len(RECORDS) == 20
+    assert int(match[1]) == len(LIBRARY) == 23
     assert float(match[2]) < 60.0
 
     # Count files
-    assert sorted(path.stem for path in out.glob("*.spice")) == sorted(record.name for record in RECORDS)
+    assert sorted(path.stem for path in out.glob("*.spice")) == sorted(record.name for record in LIBRARY)
 
 
 def check_chains(path, record, instances):
-    """Check that every device is its record's chains of series units, from the supply to its drain"""
-    supply = record.supply
+    """Check that every device is its record's chains of series units, from the source to its drain"""
+    supply = record.source
     by_device = {}
     for name, (nodes, model, values) in instances.items():
         assert model == record.model, name
-        assert nodes[1] == "IN", f"{name}: gate on {nodes[1]}"
-        assert nodes[3] == supply, f"{name}: body on {nodes[3]}"
+        device = name[1:].rsplit("_P", 1)[0]
+        assert nodes[1] == record.gates.get(device), f"{name}: gate on {nodes[1]}"
+        assert nodes[3] == record.supply, f"{name}: body on {nodes[3]}"
         assert sorted(values) == ["l", "ng", "w"], name
         assert values["ng"].strip("'") == "1", name
-        device = name[1:].rsplit("_P", 1)[0]
         by_device.setdefault(device, []).append((name, nodes, values))
     assert sorted(by_device) == sorted(record.devices), f"{path.name}: devices {sorted(by_device)}"
 

@@ -9,7 +9,12 @@ sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout/__main
 from currentmode import kit  # noqa: E402
 from currentmode import records as cellrecords  # noqa: E402
 from currentmode.layout.helpers import LayoutError, pcell_library_loaded, write_gds  # noqa: E402
-from currentmode.layout.mirror import MirrorLayout, best_plan  # noqa: E402
+from currentmode.layout.mirror import MirrorLayout  # noqa: E402
+from currentmode.layout.pair import PairLayout  # noqa: E402
+from currentmode.layout.switch import SwitchLayout  # noqa: E402
+
+# One drawing class a cell family, each planned on construction
+FAMILIES = {cellrecords.Mirror: MirrorLayout, cellrecords.Pair: PairLayout, cellrecords.Switch: SwitchLayout}
 
 
 # KLayout passes the options as variables, -rd out=FOLDER (default build/gds),
@@ -23,7 +28,7 @@ def main():
 
     # Records
     try:
-        chosen_records = cellrecords.load_records(records_file) if records_file else cellrecords.mirror_records()
+        chosen_records = cellrecords.load_records(records_file) if records_file else cellrecords.library_records()
     except (OSError, ValueError, TypeError) as error:
         print(f"layout: ERROR {error}", flush=True)
         return 1
@@ -35,14 +40,14 @@ def main():
             return 1
 
     # Check and plan every record before anything is written
-    plans = {}
+    drawings = {}
     try:
         for record in chosen_records:
             try:
                 cellrecords.validate(record)
             except TypeError as error:
                 raise cellrecords.RecordError(record.name, f"unreadable values ({error})") from None
-            plans[record.name] = best_plan(record)
+            drawings[record.name] = FAMILIES[type(record)](record)
     except (cellrecords.RecordError, LayoutError) as error:
         print(f"layout: ERROR {error}", flush=True)
         return 1
@@ -56,12 +61,9 @@ def main():
     # Cells
     out_folder.mkdir(parents=True, exist_ok=True)
     for record in chosen_records:
-        plan = plans[record.name]
-        layout = MirrorLayout(record, plan).draw()
-        path = write_gds(layout, out_folder / f"{record.name}.gds")
-        width = (plan.cell_box[2] - plan.cell_box[0]) / 1000
-        height = (plan.cell_box[3] - plan.cell_box[1]) / 1000
-        print(f"layout: wrote {path}, {plan.rows} x {plan.columns} slots, {width:.2f} x {height:.2f} um", flush=True)
+        drawing = drawings[record.name]
+        path = write_gds(drawing.draw(), out_folder / f"{record.name}.gds")
+        print(f"layout: wrote {path}, {drawing.summary()}", flush=True)
     print(f"layout: wrote {len(chosen_records)} layouts in {time.monotonic() - started:.1f} s", flush=True)
     return 0
 

@@ -95,11 +95,12 @@ class Trunk:
 class ArrayPlan:
     """Coordinates of one placement, and its routes"""
 
-    def __init__(self, record, placement, tracks=MIN_TRACKS):
+    def __init__(self, record, placement, tracks=MIN_TRACKS, gate_nets=("gate",)):
         self.record = record
         self.tracks = tracks
         self.placement = placement
-        size = record.reference
+        self.gate_nets = list(gate_nets)
+        size = record.size(record.devices[0])
         self.width = um(size.unit_width_um)
         self.length = um(size.unit_length_um)
         self.rows, self.columns = placement.rows, placement.columns
@@ -160,11 +161,17 @@ class ArrayPlan:
         self.row_bottom = [(self.rows - 1 - row) * pitch for row in range(self.rows)]
         top = self.row_bottom[0] + width
 
-        # Gate bus and gate contacts above the top row, Cnt.e kept by the stripe reach
+        # Gate buses and gate contacts above the top row, Cnt.e kept by the stripe reach
         bus_low = top + self.reach + METAL1_SPACE
-        self.gate_bus = (bus_low, bus_low + GATE_BUS)
-        self.gate_contact_y = bus_low + VIA_ENDCAP + CONTACT // 2
-        self.poly_top = bus_low + VIA_ENDCAP + CONTACT + POLY_OVER_CONTACT
+        self.gate_buses = []
+        self.gate_contact_ys = []
+        for _ in self.gate_nets:
+            self.gate_buses.append((bus_low, bus_low + GATE_BUS))
+            self.gate_contact_ys.append(bus_low + VIA_ENDCAP + CONTACT // 2)
+            bus_low += GATE_BUS + METAL1_SPACE
+        self.gate_bus = self.gate_buses[0]
+        self.gate_contact_y = self.gate_contact_ys[0]
+        self.poly_top = self.gate_buses[-1][0] + VIA_ENDCAP + CONTACT + POLY_OVER_CONTACT
 
         # Dummy rows with their comb bars
         top_low = self.poly_top + POLY_SPACE + POLY_ENDCAP
@@ -192,6 +199,14 @@ class ArrayPlan:
         grow = NWELL_TAP + NWELL_MARGIN if self.record.polarity == "p" else PSD_TAP
         x1, y1, x2, y2 = self.ring_box
         self.cell_box = (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    @property
+    def pin_nets(self):
+        """Nets with a pin on a trunk: every drain, and a source that is not the supply"""
+        nets = list(self.record.devices)
+        if self.record.source != self.record.supply:
+            nets.append(self.record.source)
+        return nets
 
     @property
     def area_nm2(self):
@@ -249,7 +264,7 @@ class ArrayPlan:
         # Choose a trunk for each net that leaves its row or has a pin, weighting busy rows
         self.trunks = {}
         free = set(positions)
-        pins = set(self.record.devices)
+        pins = set(self.pin_nets)
         nets = [net for net in by_net if net != supply]
         if pins - set(nets):
             raise LayoutError(f"{self.record.name}: {', '.join(sorted(pins - set(nets)))} has no contact")
@@ -267,6 +282,7 @@ class ArrayPlan:
             chosen = min(sorted(free), key=cost)
             free = {x for x in free if abs(x - chosen) >= TRUNK_PITCH}
             self.trunks[net] = Trunk(net, chosen)
+        self.free_positions = sorted(free)
 
         # Stubs, one a net and row, at least the Metal2 minimum area long
         stubs = {}
@@ -309,22 +325,22 @@ class ArrayPlan:
             trunk.high = self.ring_box[3] if net in pins else max(ys) + STUB_END
 
 
-def best_plan(record):
+def smallest_plan(record, placements, plan_class=ArrayPlan):
     """Return the routable plan of least cell area within the aspect limit
 
-    Plans are sized before they are routed, and routed from the smallest up,
-    so the first that routes is the best.
+    placements yields (rows, placement) pairs, or a PatternError as the
+    placement for a shape that cannot be placed. Plans are sized before they
+    are routed, and routed from the smallest up, so the first that routes is
+    the best.
     """
     sized = []
     reasons = []
-    for rows, columns in pattern.candidate_shapes(record):
-        try:
-            placement = pattern.place(record, columns, rows)
-        except pattern.PatternError as error:
-            reasons.append(str(error))
+    for rows, placement in placements:
+        if isinstance(placement, pattern.PatternError):
+            reasons.append(str(placement))
             continue
         for tracks in range(MIN_TRACKS, MAX_TRACKS + 1):
-            plan = ArrayPlan(record, placement, tracks)
+            plan = plan_class(record, placement, tracks)
             if plan.aspect <= ASPECT_LIMIT:
                 sized.append(((plan.area_nm2, plan.aspect, tracks, rows), plan))
     for _, plan in sorted(sized, key=lambda item: item[0]):
@@ -338,6 +354,19 @@ def best_plan(record):
     raise LayoutError(f"{record.name}: no array shape can be placed and routed ({detail})")
 
 
+def mirror_placements(record):
+    """Yield (rows, placement) for every candidate shape of a mirror"""
+    for rows, columns in pattern.candidate_shapes(record):
+        try:
+            yield rows, pattern.place(record, columns, rows)
+        except pattern.PatternError as error:
+            yield rows, error
+
+
+def best_plan(record):
+    return smallest_plan(record, mirror_placements(record))
+
+
 class MirrorLayout(Drawing):
     """Draws one mirror record into a new layout"""
 
@@ -346,11 +375,19 @@ class MirrorLayout(Drawing):
         self.plan = plan or best_plan(record)
         super().__init__(record.name)
 
+    def summary(self):
+        """Return the array shape and the cell size, for the progress line"""
+        plan = self.plan
+        width = (plan.cell_box[2] - plan.cell_box[0]) / 1000
+        height = (plan.cell_box[3] - plan.cell_box[1]) / 1000
+        return f"{plan.rows} x {plan.columns} slots, {width:.2f} x {height:.2f} um"
+
     def draw(self):
         self.draw_units()
         self.draw_dummies()
         self.draw_gates()
         self.draw_routes()
+        self.draw_diode()
         self.draw_ring()
         self.draw_well()
         return self.layout
@@ -452,11 +489,14 @@ class MirrorLayout(Drawing):
         # Trunks, with pins at the top edge
         for net, trunk in plan.trunks.items():
             self.shape(METAL3, box(trunk.x - TRUNK // 2, trunk.low, trunk.x + TRUNK // 2, trunk.high))
-            if net in self.record.devices:
+            if net in plan.pin_nets:
                 pin = box(trunk.x - TRUNK // 2, trunk.high - PIN, trunk.x + TRUNK // 2, trunk.high)
                 self.pin(METAL3_PIN, METAL3_TEXT, net, pin)
 
-        # Reference drain to the gate bus
+    def draw_diode(self):
+        """Join the reference drain to the gate bus"""
+        plan = self.plan
+        half = TRACK // 2
         trunk = plan.trunks[self.record.devices[0]]
         y = (plan.gate_bus[0] + plan.gate_bus[1]) // 2
         middle = (plan.array_left + plan.array_right) // 2

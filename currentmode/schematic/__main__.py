@@ -8,7 +8,10 @@ import time
 from pathlib import Path
 
 from currentmode import records as library
-from currentmode.schematic.mirror import unit_count, write_netlist
+from currentmode.schematic import mirror, pair, switch
+
+# One netlist module a cell family
+FAMILIES = {library.Mirror: mirror, library.Pair: pair, library.Switch: switch}
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -29,7 +32,7 @@ def chosen_records(records_path, cells):
 
     # Read the records
     if records_path is None:
-        records = library.mirror_records()
+        records = library.library_records()
     else:
         try:
             records = library.load_records(records_path)
@@ -58,9 +61,9 @@ def chosen_records(records_path, cells):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m currentmode.schematic", description="Write the SPICE netlist of each mirror cell.")
+    parser = argparse.ArgumentParser(prog="python -m currentmode.schematic", description="Write the SPICE netlist of each cell of the library.")
     parser.add_argument("--out", default="build/spice", help="output folder (default build/spice)")
-    parser.add_argument("--records", help="JSON file of mirror records (default: the library's records)")
+    parser.add_argument("--records", help="JSON file of mirror records (default: every record of the library)")
     parser.add_argument("--cell", nargs="+", metavar="NAME", help="build only these cells")
     arguments = parser.parse_args(argv)
     start = time.perf_counter()
@@ -77,8 +80,9 @@ def main(argv=None):
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
     for record in records:
-        path = write_netlist(record, folder)
-        count = unit_count(record)
+        family = FAMILIES[type(record)]
+        path = family.write_netlist(record, folder)
+        count = family.unit_count(record)
         print(f"{record.name}: {count} unit devices, wrote {path}", flush=True)
 
     seconds = time.perf_counter() - start

@@ -1,0 +1,99 @@
+"""Matched pair layout"""
+
+from pathlib import Path
+
+from currentmode import pattern
+from currentmode import records as cellrecords
+from currentmode.kit import CONTACT, CONTACT_ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, VIA1, VIA2
+from currentmode.layout.helpers import LayoutError, box, write_gds
+from currentmode.layout.mirror import (
+    DIODE_OFFSET, GATE_CONTACT_PITCH, MIN_TRACKS, PIN, POLY_ENDCAP, STUB_END, TRACK, TRUNK, TRUNK_PITCH,
+    ArrayPlan, MirrorLayout, RouteError, smallest_plan,
+)
+
+
+class PairPlan(ArrayPlan):
+    """An ABBA array whose two gates each take a bus and a trunk to the top edge"""
+
+    def __init__(self, record, placement, tracks=MIN_TRACKS):
+        super().__init__(record, placement, tracks, gate_nets=[record.gates[device] for device in record.devices])
+
+        # Every column must be one device, since its gate poly runs through all rows
+        self.column_gate = []
+        grid = placement.slot_units()
+        for column in range(placement.columns):
+            devices = {grid[row][column].device for row in range(placement.rows) if grid[row][column]}
+            if len(devices) != 1:
+                raise LayoutError(f"{record.name}: column {column} holds {len(devices)} devices")
+            self.column_gate.append(record.gates[devices.pop()])
+
+    def route(self):
+        super().route()
+
+        # Gate trunks on free positions, as near the middle as they go
+        middle = (self.array_left + self.array_right) // 2
+        free = sorted(self.free_positions, key=lambda x: abs(x - middle))
+        self.gate_trunks = {}
+        for net in self.gate_nets:
+            if not free:
+                raise RouteError(f"{self.record.name}: no trunk position left for {net}")
+            chosen = free[0]
+            self.gate_trunks[net] = chosen
+            free = [x for x in free if abs(x - chosen) >= TRUNK_PITCH]
+
+
+def best_pair_plan(record):
+    """Return the smallest routable pair plan over every row count"""
+    placements = ((rows, pattern.place_pair(record, rows)) for rows in pattern.pair_rows(record))
+    return smallest_plan(record, placements, PairPlan)
+
+
+class PairLayout(MirrorLayout):
+    """Draws one pair record: the mirror's array with a gate bus and pin a device"""
+
+    def __init__(self, record, plan=None):
+        super().__init__(record, plan or best_pair_plan(record))
+
+    def draw_gates(self):
+        """Draw every column's poly with contacts on its own gate's bus"""
+        plan = self.plan
+        low = -POLY_ENDCAP
+        for left, gate in zip(plan.gate_left, plan.column_gate):
+            self.shape(GATPOLY, box(left, low, left + plan.length, plan.poly_top))
+            span = plan.length - 2 * CONTACT_ACTIV - CONTACT
+            count = span // GATE_CONTACT_PITCH + 1
+            step = span // max(1, count - 1) // 5 * 5 if count > 1 else 0
+            first = left + CONTACT_ACTIV + CONTACT // 2 + (span - step * (count - 1)) // 2 // 5 * 5
+            y = plan.gate_contact_ys[plan.gate_nets.index(gate)]
+            for index in range(count):
+                self.contact(first + index * step, y)
+        for low, high in plan.gate_buses:
+            self.shape(METAL1, box(plan.array_left, low, plan.array_right, high))
+
+    def draw_diode(self):
+        """Take each gate bus up to a pin at the top edge, in place of the mirror's diode"""
+        plan = self.plan
+        half = TRACK // 2
+        middle = (plan.array_left + plan.array_right) // 2
+        for net, (low, high) in zip(plan.gate_nets, plan.gate_buses):
+            x = plan.gate_trunks[net]
+            y = (low + high) // 2
+
+            # Step from the bus to the trunk beside it, as the mirror's diode does
+            sign = 1 if x < middle else -1
+            offset = sign * DIODE_OFFSET
+            self.shape(METAL2, box(x - sign * STUB_END, y - half, x + offset + sign * STUB_END, y + half))
+            self.via(VIA1, x + offset, y)
+            self.via(VIA2, x, y)
+
+            # Trunk and pin
+            top = plan.ring_box[3]
+            self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
+            self.pin(METAL3_PIN, METAL3_TEXT, net, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
+
+
+def generate(record, out_folder):
+    """Validate one record, draw it and write CELL.gds"""
+    cellrecords.validate(record)
+    layout = PairLayout(record).draw()
+    return write_gds(layout, Path(out_folder) / f"{record.name}.gds")
