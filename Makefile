@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring check-leakage area sizing datasheet-plots test clean
+.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator area sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -45,9 +45,20 @@ check-guardring: venv
 check-leakage: venv netlists
 	$(VENV_PYTHON) benches/switch_leakage.py --out build/switch_leakage --plot build/switch_leakage/switch_leakage.svg
 
+# Comparator on its extracted netlist at the corners, the crossings and the bias spread, and its hand check
+EXTRACTED_COMPARATOR := build/extracted_comparator/comparator.spice
+$(EXTRACTED_COMPARATOR): build/gds/comparator.gds build/spice/comparator.spice
+	signoff extract signoff/primitives.toml comparator --out build/signoff/extract_comparator --to build/extracted_comparator
+
+check-comparator: venv netlists layouts $(EXTRACTED_COMPARATOR)
+	$(VENV_PYTHON) benches/comparator_corners.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_corners
+	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot \
+		--plot build/comparator_plot/comparator_decision.svg
+
 # Datasheet plots, the pair's from the last signoff run
-datasheet-plots: venv netlists
+datasheet-plots: venv netlists $(EXTRACTED_COMPARATOR)
 	$(VENV_PYTHON) benches/switch_leakage.py --out build/switch_leakage --plot doc/switch_leakage.svg
+	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot --plot doc/comparator_decision.svg
 	$(VENV_PYTHON) benches/pair_histogram.py build/signoff/primitives/spec/pair_mc --plot doc/pair_histogram.svg
 
 # Gate and cell area of every cell, from the last signoff run
@@ -68,6 +79,7 @@ test: all
 	$(VENV_PYTHON) -m pytest -v tests
 	$(MAKE) check-guardring
 	$(MAKE) check-leakage
+	$(MAKE) check-comparator
 
 clean:
 	rm -rf build

@@ -185,6 +185,81 @@ class Switch:
         return sum(device.gate_area_um2 for _, device in self.kinds())
 
 
+@dataclass(frozen=True)
+class Gate:
+    """A static CMOS logic gate for the enables: inv, nand2 or and2
+
+    Every NMOS takes one size and every PMOS another. and2 is a nand2
+    followed by an inverter.
+    """
+
+    name: str
+    function: str
+    nmos: Device
+    pmos: Device
+    kit: str = KIT
+
+    @property
+    def inputs(self):
+        return ["A"] if self.function == "inv" else ["A", "B"]
+
+    @property
+    def ports(self):
+        return self.inputs + ["Y", "VDD", "VSS"]
+
+    @property
+    def device_count(self):
+        return {"inv": 2, "nand2": 4, "and2": 6}[self.function]
+
+    def kinds(self):
+        return [("nmos", self.nmos), ("pmos", self.pmos)]
+
+    @property
+    def gate_area_um2(self):
+        return self.device_count // 2 * (self.nmos.gate_area_um2 + self.pmos.gate_area_um2)
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """An inverter-chain transresistance comparator with a MAX/MIN select
+
+    The node integrates the sourced against the sunk current. A first inverter,
+    starved on its NMOS side by a copy of the bias diode, drives a
+    complementary source-follower pair back onto the node, which holds the
+    node's swing near the inverter's threshold. A second starved inverter
+    restores the level, and MAX picks a path of three or four inversions.
+    The first inverter has its own supply pin VDDA, so that its static current
+    can be measured apart.
+    """
+
+    name: str
+    first_pmos: Device
+    first_nmos: Device
+    starve: Device
+    follower_nmos: Device
+    follower_pmos: Device
+    logic_nmos: Device
+    logic_pmos: Device
+    kit: str = KIT
+
+    @property
+    def ports(self):
+        return ["NODE", "OUT", "MAX", "BIAS", "VDDA", "VDD", "VSS"]
+
+    def kinds(self):
+        return [("first pmos", self.first_pmos), ("first nmos", self.first_nmos), ("starve", self.starve),
+                ("follower nmos", self.follower_nmos), ("follower pmos", self.follower_pmos),
+                ("logic nmos", self.logic_nmos), ("logic pmos", self.logic_pmos)]
+
+    @property
+    def gate_area_um2(self):
+        # Two starved inverters with their tails, the bias diode, the followers and twelve logic devices
+        first = self.first_pmos.gate_area_um2 + self.first_nmos.gate_area_um2 + self.starve.gate_area_um2
+        followers = self.follower_nmos.gate_area_um2 + self.follower_pmos.gate_area_um2
+        logic = 6 * (self.logic_nmos.gate_area_um2 + self.logic_pmos.gate_area_um2)
+        return 2 * first + self.starve.gate_area_um2 + followers + logic
+
+
 def kit_root(kit):
     """Return the kit's folder under PDK_ROOT, or None"""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -244,8 +319,10 @@ def validate(record):
     if record.kit not in SUPPORTED_KITS or kit_root(record.kit) is None:
         raise RecordError(name, f"kit '{record.kit}' is not on this machine (PDK_ROOT holds no such kit)")
 
-    # Switch devices
-    if isinstance(record, Switch):
+    # Single devices
+    if isinstance(record, Gate) and record.function not in ("inv", "nand2", "and2"):
+        raise RecordError(name, f"function must be inv, nand2 or and2, not '{record.function}'")
+    if isinstance(record, (Switch, Gate, Comparator)):
         for kind, device in record.kinds():
             validate_device(name, kind, device, centroid=False)
         return record
@@ -306,9 +383,31 @@ def switch_records():
                    inverter_nmos=INVERTER_NMOS, inverter_pmos=INVERTER_PMOS)]
 
 
+# Logic and comparator sizes
+LOGIC_NMOS = Device(unit_width_um=0.15, unit_length_um=0.13)
+LOGIC_PMOS = Device(unit_width_um=0.3, unit_length_um=0.13)
+COMPARATOR_SIZES = dict(
+    first_pmos=Device(unit_width_um=0.3, unit_length_um=1.0),
+    first_nmos=Device(unit_width_um=0.3, unit_length_um=0.5),
+    starve=Device(unit_width_um=0.3, unit_length_um=6.0),
+    follower_nmos=Device(unit_width_um=0.5, unit_length_um=0.13),
+    follower_pmos=Device(unit_width_um=0.5, unit_length_um=1.0),
+    logic_nmos=Device(unit_width_um=0.15, unit_length_um=0.13),
+    logic_pmos=Device(unit_width_um=0.15, unit_length_um=0.5),
+)
+
+
+def gate_records():
+    return [Gate(name=function, function=function, nmos=LOGIC_NMOS, pmos=LOGIC_PMOS) for function in ("inv", "nand2", "and2")]
+
+
+def comparator_records():
+    return [Comparator(name="comparator", **COMPARATOR_SIZES)]
+
+
 def library_records():
     """Every cell of the library in build order"""
-    return mirror_records() + pair_records() + switch_records()
+    return mirror_records() + pair_records() + switch_records() + gate_records() + comparator_records()
 
 
 def records_by_name():

@@ -66,8 +66,8 @@ def write_spice_init(folder, error=SpiceError):
     (Path(folder) / ".spiceinit").write_text(SPICE_INIT.read_text() + "\nset num_threads=1\nset numdgt=10\n")
 
 
-def run_deck(folder, text, names, error=SpiceError):
-    """Run one deck in its own folder and return its values, raising the given error class"""
+def run_log(folder, text, error=SpiceError):
+    """Run one deck in its own folder and return its log, raising the given error class on a failed run"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spice_init(folder, error)
@@ -79,7 +79,13 @@ def run_deck(folder, text, names, error=SpiceError):
     (folder / "run.log").write_text(done.stdout)
     if done.returncode != 0:
         raise error(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    return done.stdout
+
+
+def run_deck(folder, text, names, error=SpiceError):
+    """Run one deck in its own folder and return its values, raising the given error class"""
+    log = run_log(folder, text, error)
     try:
-        return read_values(done.stdout, names, error)
+        return read_values(log, names, error)
     except error as failure:
-        raise error(f"{failure}; see {folder / 'run.log'}") from None
+        raise error(f"{failure}; see {Path(folder) / 'run.log'}") from None

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from currentmode import kit, records  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
+from test_gates_layout import run_layout as run_cells  # noqa: E402
 from test_schematic import read_netlist as read_cards  # noqa: E402
 
 RECORD = records.switch_records()[0]
@@ -81,13 +82,7 @@ def test_connections(netlist):
 # Layout
 
 def run_layout(out, environment=None):
-    command = ["klayout", "-zz", "-r", str(ROOT / "currentmode" / "layout" / "__main__.py"),
-               "-rd", f"out={out}", "-rd", f"cell={RECORD.name}"]
-    if environment is None:
-        environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
-    result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=300)
-    print(result.stdout + result.stderr)
-    return result
+    return run_cells(out, [RECORD.name], environment)
 
 
 @pytest.fixture(scope="module")

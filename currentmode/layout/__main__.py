@@ -9,12 +9,15 @@ sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout/__main
 from currentmode import kit  # noqa: E402
 from currentmode import records as cellrecords  # noqa: E402
 from currentmode.layout.helpers import LayoutError, pcell_library_loaded, write_gds  # noqa: E402
+from currentmode.layout.comparator import ComparatorLayout  # noqa: E402
+from currentmode.layout.gates import GateLayout  # noqa: E402
 from currentmode.layout.mirror import MirrorLayout  # noqa: E402
 from currentmode.layout.pair import PairLayout  # noqa: E402
 from currentmode.layout.switch import SwitchLayout  # noqa: E402
 
 # One drawing class a cell family, each planned on construction
-FAMILIES = {cellrecords.Mirror: MirrorLayout, cellrecords.Pair: PairLayout, cellrecords.Switch: SwitchLayout}
+FAMILIES = {cellrecords.Mirror: MirrorLayout, cellrecords.Pair: PairLayout, cellrecords.Switch: SwitchLayout,
+            cellrecords.Gate: GateLayout, cellrecords.Comparator: ComparatorLayout}
 
 
 # KLayout passes the options as variables, -rd out=FOLDER (default build/gds),

@@ -1,6 +1,7 @@
 """Layout drawing helpers"""
 
 import os
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -10,9 +11,15 @@ from currentmode import kit
 RING = kit.NTAP_MIN_WIDTH  # one width for both tap kinds
 RING_METAL_INSET = 80
 RING_CORNER_GAP = 200     # keeps the contacts of two bars apart at a corner (Cnt.b)
+RAIL_PIN = 400            # half the length of a supply pin on a ring bar
+HOLE_MARGIN = 400         # every device shape to the ring's inner edge
+WELL_GAP = 300            # ptap ring to NWell (NW.f) and NWell to ntap ring (NW.e), each with margin
+
+assert WELL_GAP >= max(kit.NWELL_PTAP, kit.NWELL_TAP)
 
 # Contact columns, nm
 STRIPE = 210              # Metal1 over a contact column, a Via1 landing
+LANDING = 2 * kit.CONTACT_ACTIV + kit.CONTACT          # contacted Activ of a PCell column, 300
 
 
 class LayoutError(RuntimeError):
@@ -29,6 +36,66 @@ def um(value_um):
 
 def pcell_library_loaded():
     return db.Library.library_by_name(kit.PCELL_LIBRARY) is not None
+
+
+@dataclass(frozen=True)
+class Footprint:
+    """Where the kit's MOS PCell with one gate puts its shapes, from its origin
+
+    The PCell draws a contacted source column at the left, the gate and a
+    contacted drain column at the right. A device narrower than a contact
+    landing becomes a dog-bone, its channel centred on the landings, and its
+    gate then keeps the poly space from the landing's corner.
+    """
+
+    width: int
+    length: int
+
+    @property
+    def narrow(self):
+        return self.width < LANDING
+
+    @property
+    def gate_left(self):
+        spacing = kit.CONTACT_ACTIV + kit.POLY_ACTIV if self.narrow else kit.CONTACT_GATE
+        return kit.CONTACT_ACTIV + kit.CONTACT + spacing
+
+    @property
+    def gate_right(self):
+        return self.gate_left + self.length
+
+    @property
+    def activ_right(self):
+        return self.gate_right + self.gate_left
+
+    @property
+    def band(self):
+        """Height of the Activ"""
+        return max(self.width, LANDING)
+
+    @property
+    def channel_bottom(self):
+        return (LANDING - self.width) // 2 if self.narrow else 0
+
+    @property
+    def poly_bottom(self):
+        return self.channel_bottom - kit.POLY_ENDCAP
+
+    @property
+    def poly_top(self):
+        return self.channel_bottom + self.width + kit.POLY_ENDCAP
+
+    @property
+    def source_x(self):
+        return kit.CONTACT_ACTIV + kit.CONTACT // 2
+
+    @property
+    def drain_x(self):
+        return self.activ_right - self.source_x
+
+    @property
+    def contact_y(self):
+        return self.band // 2
 
 
 class Drawing:
@@ -61,6 +128,26 @@ class Drawing:
     def via(self, layer, x, y):
         half = kit.VIA // 2
         self.shape(layer, box(x - half, y - half, x + half, y + half))
+
+    # Devices
+    def place_mos(self, pcell, record_device, footprint, x, y):
+        """Place one MOS PCell, check that it lies where the plan expects and return its cell"""
+        params = {"w": f"{record_device.unit_width_um:.3f}u", "l": f"{record_device.unit_length_um:.3f}u", "ng": 1}
+        cell = self.layout.create_cell(pcell, kit.PCELL_LIBRARY, params)
+        if cell is None:
+            raise LayoutError(f"{self.name}: the kit's PCell library {kit.PCELL_LIBRARY} is not loaded "
+                              "(set KLAYOUT_PATH to the kit's klayout folder)")
+
+        # Compare the PCell's Activ and poly with the footprint
+        expected = {kit.ACTIV: db.Box(0, 0, footprint.activ_right, footprint.band),
+                    kit.GATPOLY: db.Box(footprint.gate_left, footprint.poly_bottom, footprint.gate_right, footprint.poly_top)}
+        for layer, wanted in expected.items():
+            found = cell.bbox_per_layer(self.layout.layer(*layer))
+            if found != wanted:
+                raise LayoutError(f"{self.name}: the {pcell} PCell W {params['w']} L {params['l']} draws layer "
+                                  f"{layer} at {found}, not at {wanted} as planned")
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        return cell
 
     def contact_column(self, x, low, high, reach):
         """Draw a column of diffusion contacts with its Metal1 stripe, reach beyond the diffusion"""
@@ -106,6 +193,14 @@ class Drawing:
                       box(left + inset, bottom + inset, left + RING - inset, top - inset),
                       box(right - RING + inset, bottom + inset, right - inset, top - inset)):
             self.shape(kit.METAL1, frame)
+
+    def rail_pin(self, ring_box, net, bottom_bar):
+        """Draw a supply pin at the left end of a ring's bottom or top bar, away from the trunks"""
+        left, bottom, _, top = ring_box
+        low, high = (bottom, bottom + RING) if bottom_bar else (top - RING, top)
+        pin = box(left + RING_METAL_INSET, low + RING_METAL_INSET, left + RING_METAL_INSET + 2 * RAIL_PIN,
+                  high - RING_METAL_INSET)
+        self.pin(kit.METAL1_PIN, kit.METAL1_TEXT, net, pin)
 
 
 def write_gds(layout, path):

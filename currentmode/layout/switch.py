@@ -1,17 +1,11 @@
 """Transmission gate layout"""
 
-from dataclasses import dataclass
-
-import klayout.db as db
-
-from currentmode import kit
 from currentmode.kit import (
-    ACTIV, ACTIV_SPACE, CONTACT, CONTACT_ACTIV, CONTACT_GATE, GATE_CONTACT_ACTIV, GATPOLY, METAL1,
-    METAL1_MIN_AREA, METAL1_PIN, METAL1_SPACE, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_SPACE, METAL2_TEXT,
-    METAL2_WIDTH, NMOS_PCELL, NWELL, NWELL_PTAP, NWELL_TAP, PCELL_PSD, PMOS_PCELL, POLY_ACTIV, POLY_ENDCAP,
-    POLY_OVER_CONTACT, PSD_TAP, VIA, VIA1, VIA_ENDCAP,
+    ACTIV_SPACE, CONTACT, GATE_CONTACT_ACTIV, GATPOLY, METAL1, METAL1_MIN_AREA, METAL1_SPACE, METAL2,
+    METAL2_PIN, METAL2_SPACE, METAL2_TEXT, METAL2_WIDTH, NMOS_PCELL, NWELL, PCELL_PSD,
+    PMOS_PCELL, POLY_ACTIV, POLY_OVER_CONTACT, PSD_TAP, VIA, VIA1, VIA_ENDCAP,
 )
-from currentmode.layout.helpers import RING, RING_METAL_INSET, Drawing, LayoutError, box, um
+from currentmode.layout.helpers import HOLE_MARGIN, RING, WELL_GAP, Drawing, Footprint, LayoutError, box, um
 
 # The four devices are the kit's MOS PCells with one gate each. The NMOS pair
 # sits in a ptap ring below, the PMOS pair in an ntap ring inside the NWell
@@ -19,85 +13,21 @@ from currentmode.layout.helpers import RING, RING_METAL_INSET, Drawing, LayoutEr
 # EN. Every terminal meets its trunk on a Via1, so Metal1 stays inside a ring.
 
 # Plan, nm
-LANDING = 2 * CONTACT_ACTIV + CONTACT                  # contacted Activ of a PCell column, 300
 PAD = 310                 # square Metal1 under a Via1 or a poly contact, above the M1.d area
 POLY_PAD = CONTACT + 2 * POLY_OVER_CONTACT             # 300
 BAR = 130                 # poly bar that joins gates
 STRAP = CONTACT           # Metal1 from a source column to its ring
 TRUNK = METAL2_WIDTH
 TRUNK_END = VIA // 2 + VIA_ENDCAP                      # Metal2 beyond a via centre, 145
-HOLE_MARGIN = 400         # every device shape to the ring's inner edge
-WELL_GAP = 300            # ptap ring to NWell (NW.f) and NWell to ntap ring (NW.e), each with margin
 PIN = 400
 GRID = 10
 
 assert PAD * PAD >= METAL1_MIN_AREA
-assert WELL_GAP >= max(NWELL_PTAP, NWELL_TAP)
 
 
 def up(value):
     """Round up to the plan's grid"""
     return -(-value // GRID) * GRID
-
-
-@dataclass(frozen=True)
-class Footprint:
-    """Where the kit's MOS PCell with one gate puts its shapes, from its origin
-
-    The PCell draws a contacted source column at the left, the gate and a
-    contacted drain column at the right. A device narrower than a contact
-    landing becomes a dog-bone, its channel centred on the landings, and its
-    gate then keeps the poly space from the landing's corner.
-    """
-
-    width: int
-    length: int
-
-    @property
-    def narrow(self):
-        return self.width < LANDING
-
-    @property
-    def gate_left(self):
-        spacing = CONTACT_ACTIV + POLY_ACTIV if self.narrow else CONTACT_GATE
-        return CONTACT_ACTIV + CONTACT + spacing
-
-    @property
-    def gate_right(self):
-        return self.gate_left + self.length
-
-    @property
-    def activ_right(self):
-        return self.gate_right + self.gate_left
-
-    @property
-    def band(self):
-        """Height of the Activ"""
-        return max(self.width, LANDING)
-
-    @property
-    def channel_bottom(self):
-        return (LANDING - self.width) // 2 if self.narrow else 0
-
-    @property
-    def poly_bottom(self):
-        return self.channel_bottom - POLY_ENDCAP
-
-    @property
-    def poly_top(self):
-        return self.channel_bottom + self.width + POLY_ENDCAP
-
-    @property
-    def source_x(self):
-        return CONTACT_ACTIV + CONTACT // 2
-
-    @property
-    def drain_x(self):
-        return self.activ_right - self.source_x
-
-    @property
-    def contact_y(self):
-        return self.band // 2
 
 
 class SwitchPlan:
@@ -213,30 +143,12 @@ class SwitchLayout(Drawing):
         return self.layout
 
     # Devices
-    def place(self, pcell, record_device, footprint, x, y):
-        """Place one MOS PCell and check that it lies where the plan expects"""
-        params = {"w": f"{record_device.unit_width_um:.3f}u", "l": f"{record_device.unit_length_um:.3f}u", "ng": 1}
-        cell = self.layout.create_cell(pcell, kit.PCELL_LIBRARY, params)
-        if cell is None:
-            raise LayoutError(f"{self.name}: the kit's PCell library {kit.PCELL_LIBRARY} is not loaded "
-                              "(set KLAYOUT_PATH to the kit's klayout folder)")
-
-        # Compare the PCell's Activ and poly with the footprint
-        expected = {ACTIV: db.Box(0, 0, footprint.activ_right, footprint.band),
-                    GATPOLY: db.Box(footprint.gate_left, footprint.poly_bottom, footprint.gate_right, footprint.poly_top)}
-        for layer, wanted in expected.items():
-            found = cell.bbox_per_layer(self.layout.layer(*layer))
-            if found != wanted:
-                raise LayoutError(f"{self.name}: the {pcell} PCell W {params['w']} L {params['l']} draws layer "
-                                  f"{layer} at {found}, not at {wanted} as planned")
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-
     def draw_devices(self):
         plan, record = self.plan, self.record
-        self.place(NMOS_PCELL, record.nmos, plan.pass_n, 0, 0)
-        self.place(NMOS_PCELL, record.inverter_nmos, plan.inverter_n, plan.inverter_x, 0)
-        self.place(PMOS_PCELL, record.pmos, plan.pass_p, 0, plan.row_p)
-        self.place(PMOS_PCELL, record.inverter_pmos, plan.inverter_p, plan.inverter_x, plan.row_p)
+        self.place_mos(NMOS_PCELL, record.nmos, plan.pass_n, 0, 0)
+        self.place_mos(NMOS_PCELL, record.inverter_nmos, plan.inverter_n, plan.inverter_x, 0)
+        self.place_mos(PMOS_PCELL, record.pmos, plan.pass_p, 0, plan.row_p)
+        self.place_mos(PMOS_PCELL, record.inverter_pmos, plan.inverter_p, plan.inverter_x, plan.row_p)
 
     # Pads
     def pad(self, x, y):
@@ -346,9 +258,5 @@ class SwitchLayout(Drawing):
         self.shape(NWELL, box(*plan.nwell))
 
         # Rail pins at the left end of the outer bars, away from the trunks
-        for ring, net, bottom_bar in ((plan.n_ring, "VSS", True), (plan.p_ring, "VDD", False)):
-            left, bottom, _, top = ring
-            low, high = (bottom, bottom + RING) if bottom_bar else (top - RING, top)
-            pin = box(left + RING_METAL_INSET, low + RING_METAL_INSET, left + RING_METAL_INSET + 2 * PIN,
-                      high - RING_METAL_INSET)
-            self.pin(METAL1_PIN, METAL1_TEXT, net, pin)
+        self.rail_pin(plan.n_ring, "VSS", bottom_bar=True)
+        self.rail_pin(plan.p_ring, "VDD", bottom_bar=False)

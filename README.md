@@ -1,6 +1,6 @@
 # Huimo current-mode primitives
 
-Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim). It is built to carry the asynchronous binary-tree MIN/MAX circuit of "Flexible and Low Power Binary-Tree Current Mode Min/Max Nonlinear Filters Realized in CMOS Technology" (sections 2 and 2.1). Its cells so far are the multi-copy current mirror, the matched pair and the transmission-gate switch. One input feeds up to ten independent copies, every copy is drawn in common centroid with dummies and a guard ring, and LVS sees each copy as its own device.
+Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim). It is built to carry the asynchronous binary-tree MIN/MAX circuit of "Flexible and Low Power Binary-Tree Current Mode Min/Max Nonlinear Filters Realized in CMOS Technology" (sections 2 and 2.1). Its cells so far are the multi-copy current mirror, the matched pair, the transmission-gate switch, the transresistance comparator and three logic gates for the enables. One input feeds up to ten independent copies, every copy is drawn in common centroid with dummies and a guard ring, and LVS sees each copy as its own device.
 
 ## What you need
 
@@ -19,11 +19,11 @@ Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21,
 
 You build the layouts alone with `make layouts`, which runs `klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds`. You can add `-rd cell=NAME[,NAME]` to build some cells only, or `-rd records=FILE` to build from your own JSON records.
 
-Run `make test` to run the tests, the guard ring check on every layout and the switch's node leakage check (`make check-leakage`). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
+Run `make test` to run the tests, the guard ring check on every layout, the switch's node leakage check (`make check-leakage`) and the comparator's run over corners, crossings and bias on its extracted netlist (`make check-comparator`, which calls `signoff extract`). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
 
 Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
 
-Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair and switch datasheets.
+Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair, switch and comparator datasheets.
 
 ## Sign-off
 
@@ -37,6 +37,8 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | mirror_n1 to mirror_n10 | NMOS reference and 1 to 10 copies | doc/mirror.md |
 | pair_p, pair_n | matched pair with its own gates and drains and a common source, A B B A | doc/pair.md |
 | switch_tg | transmission gate with its own enable inverter | doc/switch.md |
+| comparator | transresistance comparator with a MAX/MIN select | doc/comparator.md |
+| inv, nand2, and2 | logic gates for the enables | doc/gates.md |
 
 ## Repository
 
@@ -50,7 +52,7 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
-| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study and the sizing sweeps |
+| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, and the sizing sweeps |
 | signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
+| doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
