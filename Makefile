@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator area sizing datasheet-plots test clean
+.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator crossings area sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -54,6 +54,14 @@ check-comparator: venv netlists layouts $(EXTRACTED_COMPARATOR)
 	$(VENV_PYTHON) benches/comparator_corners.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_corners
 	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot \
 		--plot build/comparator_plot/comparator_decision.svg
+
+# Shortest bench of each cell family at the crossings, written to doc/crossings.md
+# Empty the netlist folder first, so that it holds only what signoff extract writes
+CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2
+crossings: venv netlists layouts
+	rm -rf build/extracted_crossings
+	signoff extract signoff/primitives.toml $(CROSSING_CELLS) -j 1 --out build/signoff/extract_crossings --to build/extracted_crossings
+	$(VENV_PYTHON) benches/crossings.py --netlists build/extracted_crossings --out build/crossings --doc doc/crossings.md
 
 # Datasheet plots, the pair's from the last signoff run
 datasheet-plots: venv netlists $(EXTRACTED_COMPARATOR)

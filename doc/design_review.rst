@@ -2,9 +2,10 @@ Design review table
 ===================
 
 This table lists every fault that the design review of the tree plan found in
-its two rounds, and the four cases of issue 7. For each you find what fails,
-how serious it is, what the plan now does about it, which row or run will show
-that the fix holds, and where that stands today. You use it to check that no
+its two rounds, the four cases of issue 7, and one case found while building
+the cells. For each you find what fails, how serious it is, what the plan now
+does about it, which row or run will show that the fix holds, and where that
+stands today. You use it to check that no
 known failure is forgotten before the tree is signed off.
 
 The plan is the document Current-mode MIN/MAX tree on IHP SG13G2, and a section
@@ -21,7 +22,7 @@ A row or run named in the Covered by column is either a signoff row, a part of
 the sizing study (``make sizing``), the guard ring check, or a key of the
 project's pending list.
 
-Status takes one of four forms.
+Status takes one of five forms.
 
 - Met means that the covering row passes in sign-off today.
 - Open means that the covering row has been run and misses, and its key stands
@@ -65,8 +66,11 @@ The first round took the plan before any design work.
        ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3`` and
        ``unbuilt:crossings`` for ff 125 C.
-     - Open (``primitives:spec:n_copy*``). The sign-off run of the plain
-       mirrors reads up to 28.18 nA at slow.
+     - Unbuilt (``unbuilt:cascode_option``). The n_copy rows are met by the
+       dense banks (worst mean and 3 sigma 1.20 nA), but a copy at 0.6 V
+       still reads 0.26 to 0.37 nA above its reference at slow, at or over
+       the 0.3 nA budget (Multi-copy current mirror, section Sign-off
+       figures).
    * - 2
      - The plan's random parts of 1.92, 1.92 and 2.39 % add in quadrature to
        3.61 %, not the 3.3 % assumed. A Monte Carlo run at ff -40 C gave a
@@ -418,3 +422,36 @@ Each matches a finding of the second round, and the plan carries the same fix.
        10 nA at ff 125 C, slightly above VSS rather than below it), and the
        table's W/L of 0.0114 holds 0.149 V. The buffer's output stage is not
        built yet (``unbuilt:buffer_option``).
+
+Found while building the cells
+------------------------------
+
+This case came up when the comparator was measured, and it is not a finding of
+the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 22
+     - The comparator as built switches at 0.81 to 0.88 V at 1.2 V, because
+       only its first inverter's NMOS side is starved, while the plan and the
+       locked bench mirror_mc take 0.6 V for the copies' drains. A reference
+       drain held at the replica's switching point then sits 0.2 to 0.3 V
+       away from a copy at 0.6 V, and a PMOS copy at the node keeps only
+       about 0.2 V across it at ff 125 C and 1.08 V
+       (Transresistance comparator, section Corners, crossings and bias
+       spread).
+     - serious
+     - Either drain matching that holds the copies' drains whatever their
+       output voltage (a cascode on every copy), or a comparator whose
+       threshold sits near 0.6 V. Not chosen yet.
+     - ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``.
+     - Unbuilt (``unbuilt:cascode_option``).
