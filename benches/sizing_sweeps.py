@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from currentmode import spice  # noqa: E402
+from currentmode import kit, spice  # noqa: E402
 
 # Kit files
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -22,9 +22,9 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 POLARITIES = ("nmos", "pmos")
 
 # Geometry rules of the kit and of the library
-GRID_NM = 5
-MIN_WIDTH_NM = 150
-MIN_LENGTH_NM = 130
+GRID_NM = round(kit.GRID_UM * 1000)
+MIN_WIDTH_NM = round(kit.MIN_WIDTH_UM * 1000)
+MIN_LENGTH_NM = round(kit.MIN_LENGTH_UM * 1000)
 MAX_UNIT_LENGTH_NM = 10000
 
 # Device sweep

@@ -449,9 +449,13 @@ the review.
        (Transresistance comparator, section Corners, crossings and bias
        spread).
      - serious
-     - Either drain matching that holds the copies' drains whatever their
-       output voltage (a cascode on every copy), or a comparator whose
-       threshold sits near 0.6 V. Not chosen yet.
+     - The gate buffer holds the reference's drain at a switching-point
+       voltage that comes in on a pin, so the copies match wherever the
+       comparator switches. A cascode on every copy was studied and holds
+       the drains within 16 mV at 25 nA, but the kit's gate current of the
+       bank's 11 devices, which a diode-connected reference loses, still
+       leaves the NMOS bank at -0.42 nA at ff 125 C and 1.08 V (Cascode
+       study, section Conclusion).
      - ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``.
      - Unbuilt (``unbuilt:cascode_option``).
