@@ -57,7 +57,7 @@ check-comparator: venv netlists layouts $(EXTRACTED_COMPARATOR)
 
 # Shortest bench of each cell family at the crossings, written to doc/crossings.md
 # Empty the netlist folder first, so that it holds only what signoff extract writes
-CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2
+CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2 replica
 crossings: venv netlists layouts
 	rm -rf build/extracted_crossings
 	signoff extract signoff/primitives.toml $(CROSSING_CELLS) -j 1 --out build/signoff/extract_crossings --to build/extracted_crossings

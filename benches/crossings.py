@@ -27,7 +27,7 @@ CAPACITORS = MODELS.parent / "cornerCAP.lib"
 PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 
 # Shortest bench of each cell family
-BENCHES = ("mirror_mc", "pair_mc", "switch_dc", "comparator_tr", "gates_tr")
+BENCHES = ("mirror_mc", "pair_mc", "switch_dc", "comparator_tr", "gates_tr", "replica_dc")
 
 # Deck and log patterns
 VDD_DEFAULT = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)

@@ -260,6 +260,33 @@ class Comparator:
         return 2 * first + self.starve.gate_area_um2 + followers + logic
 
 
+@dataclass(frozen=True)
+class Replica:
+    """A replica of the comparator's first inverter with its input tied to its output
+
+    SW sits at the inverter's switching point, which a gate buffer takes as the
+    voltage at which to hold its bank's reference drain. The devices are the
+    comparator's first inverter, its starving device and its bias diode.
+    """
+
+    name: str
+    first_pmos: Device
+    first_nmos: Device
+    starve: Device
+    kit: str = KIT
+
+    @property
+    def ports(self):
+        return ["SW", "BIAS", "VDD", "VSS"]
+
+    def kinds(self):
+        return [("first pmos", self.first_pmos), ("first nmos", self.first_nmos), ("starve", self.starve)]
+
+    @property
+    def gate_area_um2(self):
+        return self.first_pmos.gate_area_um2 + self.first_nmos.gate_area_um2 + 2 * self.starve.gate_area_um2
+
+
 def kit_root(kit):
     """Return the kit's folder under PDK_ROOT, or None"""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -322,7 +349,7 @@ def validate(record):
     # Single devices
     if isinstance(record, Gate) and record.function not in ("inv", "nand2", "and2"):
         raise RecordError(name, f"function must be inv, nand2 or and2, not '{record.function}'")
-    if isinstance(record, (Switch, Gate, Comparator)):
+    if isinstance(record, (Switch, Gate, Comparator, Replica)):
         for kind, device in record.kinds():
             validate_device(name, kind, device, centroid=False)
         return record
@@ -402,7 +429,9 @@ def gate_records():
 
 
 def comparator_records():
-    return [Comparator(name="comparator", **COMPARATOR_SIZES)]
+    """The comparator and the replica of its first inverter, at one set of sizes"""
+    replica = {key: COMPARATOR_SIZES[key] for key in ("first_pmos", "first_nmos", "starve")}
+    return [Comparator(name="comparator", **COMPARATOR_SIZES), Replica(name="replica", **replica)]
 
 
 def library_records():

@@ -124,3 +124,29 @@ def test_layout_without_klayout_path_fails(tmp_path):
     assert result.returncode != 0
     assert "KLAYOUT_PATH" in result.stdout
     assert not list(tmp_path.glob("*.gds"))
+
+
+# Replica of the first inverter
+
+REPLICA = records.comparator_records()[1]
+REPLICA_EXPECTED = [
+    ("NMOS", "BIAS", {"BIAS", "VSS"}, SIZE["starve"]),
+    ("NMOS", "BIAS", {"tail", "VSS"}, SIZE["starve"]),
+    ("NMOS", "SW", {"SW", "tail"}, SIZE["first nmos"]),
+    ("PMOS", "SW", {"SW", "VDD"}, SIZE["first pmos"]),
+]
+
+
+def test_replica_layout(tmp_path):
+    # Draw the replica and check its ring, pins and devices
+    result = run_layout(tmp_path, [REPLICA.name])
+    assert result.returncode == 0, result.stdout + result.stderr
+    path = tmp_path / f"{REPLICA.name}.gds"
+    assert guard_ring(path).returncode == 0
+    found_pins = pins_on_shapes(path)
+    print(f"replica pins: {sorted(found_pins)}")
+    assert set(found_pins) == set(REPLICA.ports)
+    found = extract(path)
+    for device in found:
+        print(device)
+    assert match(REPLICA_EXPECTED, found, set(REPLICA.ports)) is not None

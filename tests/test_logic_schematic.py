@@ -45,7 +45,13 @@ COMPARATOR = [
     (N, "OUT", "MAX", "MAX_NSTACK", "VSS", 0.15, 0.13),
     (N, "MAX_NSTACK", "THIRD", "VSS", "VSS", 0.15, 0.13),
 ]
-EXPECTED = {"inv": INVERTER, "nand2": NAND2, "and2": AND2, "comparator": COMPARATOR}
+REPLICA = [
+    (N, "BIAS", "BIAS", "VSS", "VSS", 0.3, 6.0),
+    (N, "TAIL", "BIAS", "VSS", "VSS", 0.3, 6.0),
+    (N, "SW", "SW", "TAIL", "VSS", 0.3, 0.5),
+    (P, "SW", "SW", "VDD", "VDD", 0.3, 1.0),
+]
+EXPECTED = {"inv": INVERTER, "nand2": NAND2, "and2": AND2, "comparator": COMPARATOR, "replica": REPLICA}
 
 
 @pytest.fixture(scope="module")

@@ -17,7 +17,7 @@ from currentmode.layout.switch import SwitchLayout  # noqa: E402
 
 # One drawing class a cell family, each planned on construction
 FAMILIES = {cellrecords.Mirror: MirrorLayout, cellrecords.Pair: PairLayout, cellrecords.Switch: SwitchLayout,
-            cellrecords.Gate: GateLayout, cellrecords.Comparator: ComparatorLayout}
+            cellrecords.Gate: GateLayout, cellrecords.Comparator: ComparatorLayout, cellrecords.Replica: ComparatorLayout}
 
 
 # KLayout passes the options as variables, -rd out=FOLDER (default build/gds),

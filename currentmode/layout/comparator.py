@@ -1,6 +1,7 @@
 """Comparator layout"""
 
 from currentmode.layout.rows import RowDrawing, RowPlan, Transistor
+from currentmode.records import Replica
 
 # The connection table below is written from the comparator's function, not
 # read from the schematic, so that LVS catches a wrong wire in either. The
@@ -62,10 +63,24 @@ def connections(record):
     return devices, slots
 
 
+
+
+def replica_connections(record):
+    """Return the devices and slots of one replica record, the inverter's gate and drain on SW"""
+    devices = [
+        Transistor("bias_diode", "n", record.starve, source="VSS", gate="BIAS", drain="BIAS"),
+        Transistor("first_starve", "n", record.starve, source="VSS", gate="BIAS", drain="TAIL"),
+        Transistor("first_nmos", "n", record.first_nmos, source="TAIL", gate="SW", drain="SW", flip=True),
+        Transistor("first_pmos", "p", record.first_pmos, source="VDD", gate="SW", drain="SW", flip=True),
+    ]
+    slots = [("bias_diode", None), ("first_starve", None), ("first_nmos", "first_pmos")]
+    return devices, slots
+
+
 class ComparatorLayout(RowDrawing):
-    """Draws one comparator record into a new layout"""
+    """Draws one comparator or replica record into a new layout"""
 
     def __init__(self, record):
         self.record = record
-        devices, slots = connections(record)
+        devices, slots = replica_connections(record) if isinstance(record, Replica) else connections(record)
         super().__init__(RowPlan(record.name, devices, slots, record.ports))

@@ -12,7 +12,7 @@ from currentmode.schematic import comparator, gates, mirror, pair, switch
 
 # One netlist module a cell family
 FAMILIES = {library.Mirror: mirror, library.Pair: pair, library.Switch: switch, library.Gate: gates,
-            library.Comparator: comparator}
+            library.Comparator: comparator, library.Replica: comparator}
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 

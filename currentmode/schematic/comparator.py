@@ -4,6 +4,7 @@ import hdl21 as h
 from ihp_hdl21.pdk_data import IhpMosParams
 
 from currentmode.kit import NMOS_MODEL, PMOS_MODEL
+from currentmode.records import Replica
 from currentmode.schematic.netlist import KIT_DEVICES, cell_text, micro, write_text
 
 # Inner nets: first and second stage outputs, the third inverter's output,
@@ -64,16 +65,35 @@ def comparator_module(record):
     return module
 
 
+def replica_module(record):
+    """Build the hdl21 module of one replica record, its first inverter's input tied to its output"""
+    module = h.Module(name=record.name)
+    nets = {port: module.add(h.Port(name=port)) for port in record.ports}
+    tail = module.add(h.Signal(name="TAIL"))
+    sw, bias, vdd, vss = nets["SW"], nets["BIAS"], nets["VDD"], nets["VSS"]
+    nmos, pmos = KIT_DEVICES[NMOS_MODEL], KIT_DEVICES[PMOS_MODEL]
+
+    # Bias diode, starving device and the inverter
+    module.add(nmos(params(record.starve))(d=bias, g=bias, s=vss, b=vss), name="bias_diode")
+    module.add(nmos(params(record.starve))(d=tail, g=bias, s=vss, b=vss), name="first_starve")
+    module.add(nmos(params(record.first_nmos))(d=sw, g=sw, s=tail, b=vss), name="first_nmos")
+    module.add(pmos(params(record.first_pmos))(d=sw, g=sw, s=vdd, b=vdd), name="first_pmos")
+    return module
+
+
 def unit_count(record):
-    return 21
+    return 4 if isinstance(record, Replica) else 21
 
 
 def netlist_text(record):
-    """Return the SPICE text of one comparator"""
-    header = [record.name, "transresistance comparator, NODE high gives OUT = MAX"]
+    """Return the SPICE text of one comparator or replica"""
+    if isinstance(record, Replica):
+        header, module = [record.name, "replica of the comparator's first inverter, SW at its switching point"], replica_module(record)
+    else:
+        header, module = [record.name, "transresistance comparator, NODE high gives OUT = MAX"], comparator_module(record)
     for name, size in record.kinds():
         header.append(f"{name}: W {size.unit_width_um} um L {size.unit_length_um} um")
-    return cell_text(comparator_module(record), record.name, unit_count(record), header)
+    return cell_text(module, record.name, unit_count(record), header)
 
 
 def write_netlist(record, folder):

@@ -38,6 +38,7 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | pair_p, pair_n | matched pair with its own gates and drains and a common source, A B B A | doc/pair.md |
 | switch_tg | transmission gate with its own enable inverter | doc/switch.md |
 | comparator | transresistance comparator with a MAX/MIN select | doc/comparator.md |
+| replica | replica of the comparator's first inverter, giving its switching point | doc/comparator.md |
 | inv, nand2, and2 | logic gates for the enables | doc/gates.md |
 
 ## Repository

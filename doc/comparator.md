@@ -97,8 +97,31 @@ Every condition meets the 0.8 us share, but at 0.54 times the bias the slowest c
 
 On the schematic netlist, which carries no wiring and no junction areas, the same cases decide in 0.20 to 0.35 us at typ, so the layout's parasitics take about a third of the decision time. The bench drives the node from ideal current sources. The bank copies that drive it in the tree respond more slowly to a step, and their part counts in the banks' share of the settling budget, not in this table.
 
+## Replica inverter
+
+The cell replica is the comparator's first inverter with its input tied to its output, starved by a copy of its own bias diode, at the same sizes. Its output SW therefore sits at the first inverter's switching point, and a bank's gate buffer can hold the reference's drain there, so that the copies on the comparator nodes see the same drain voltage as their reference (Current-mode MIN/MAX tree on IHP SG13G2, section Inputs and banks). One replica can serve the whole tree, because SW drives only gates. The cell is 19.22 x 8.85 um (170.1 um2 in signoff's figure) and is drawn like the comparator.
+
+| Port | Direction | Description |
+|---|---|---|
+| SW | voltage out | the first inverter's switching point |
+| BIAS | current in | bias current into the bias diode, 25 nA typical |
+| VDD, VSS | supply | supplies and the two rings |
+
+The testbench replica_dc sweeps a comparator's node with MAX high, reads the node voltage where OUT trips, and subtracts it from the replica's SW. Both cells have their own bias source of 25 nA. The project's row replica_tracking holds the mean and 3 sigma of 40 mismatch samples within 25 mV at each corner, half of the plan's 50 mV between a copy's drain and the reference's. The figures below come from `signoff run signoff/primitives.toml` on the extracted cells.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| tracking_mv, mean | -0.39 mV | -0.48 mV | -0.36 mV |
+| tracking_mv, sigma | 7.59 mV | 7.71 mV | 7.58 mV |
+| tracking_mv, mean and 3 sigma, worst side | -23.2 mV | -23.6 mV | -23.1 mV |
+| replica supply current, least to greatest | 23.2 to 33.7 nA | 24.8 to 31.6 nA | 22.3 to 37.2 nA |
+
+The row is met at every corner, but with 1.4 mV of margin at slow. Without mismatch the replica sits within 0.25 mV of the trip point. A larger first inverter would track better, at the price of more capacitance on every comparator node.
+
 ## Checks against hand calculation
 
 A decision takes the node's capacitance times its swing over the difference current. `make check-comparator` makes this check at typ on the extracted cell, and fails when the two differ by more than 30 %. The node carries the bench's 30 fF and 3.6 fF of extracted wiring, and it rises by 0.118 V from before the step (0.810 V) to the moment OUT crosses half the supply (0.928 V). So 33.6 fF x 0.118 V / 10 nA gives 0.40 us, and the simulation gives 0.452 us, 1.13 times as long. The rest is the gate and junction capacitance of the devices on the node, which the extracted netlist holds in the device models rather than as capacitors.
 
 The node must rise above the first inverter's threshold by enough to swing the starved inverter's output, which is why the swing at the decision (0.118 V) is larger than the distance from the resting node to the trip point (about 0.045 V). A hand estimate that takes only that distance would read 0.15 us.
+
+The replica's tracking sigma follows from the devices that set a starved inverter's switching point. The switching point is where the PMOS passes the tail current, so it moves with the PMOS's threshold (AVt 2.2 mV um over the root of 0.3 um2, 4.0 mV) and with the tail current, whose mismatch against the bias diode comes from two 1.8 um2 devices (3.9 mV um over the root of 1.8 um2, 2.9 mV each, times gm/Id of about 20 1/V, 5.8 % each, or about 2 mV of the PMOS's gate voltage each). One inverter then spreads by the root of 4.0 squared plus twice 2 squared, 4.9 mV, and the difference of two independent inverters by 1.41 times that, 6.9 mV, against the 7.6 mV that signoff measured.
