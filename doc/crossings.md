@@ -1,6 +1,6 @@
 # Primitive cells at the crossings
 
-This file is written by `python benches/crossings.py --netlists build/extracted_crossings --out build/crossings --doc doc/crossings.md`, which `make crossings` runs, at commit fa5c352. Do not edit it by hand. Run the command again instead.
+This file is written by `python benches/crossings.py --netlists build/extracted_crossings --out build/crossings --doc doc/crossings.md`, which `make crossings` runs, at commit 18c9c71. Do not edit it by hand. Run the command again instead.
 
 The sign-off judges every primitive cell at three locked corners. The specification also spans -40 to 125 C and 1.08 to 1.32 V, so before the corners count as closed, the shortest bench of each cell family runs once at four crossings of those corners. Each run is nominal, without mismatch, on the extracted netlists. Every figure that a sign-off row judges is held against that row's limits, and a row of 3 sigma over 40 samples is judged here on its nominal value. Without mismatch, the copy and pair errors show only their systematic part. A miss is mended and kept as a row, or listed in the sign-off's pending list.
 
@@ -30,6 +30,7 @@ ss_cold and ff_hot are the slow and fast corners moved to the other end of the t
 | switch_dc | switch_tg |
 | comparator_tr | comparator |
 | gates_tr | inv, nand2, and2, switch_tg |
+| replica_dc | replica, comparator |
 
 mirror_mc stands for the mirrors because it is an operating point, while mirror_tr takes a 300 us transient. The rows p_settling and n_settling belong to benches that do not run here, so they are not judged.
 
@@ -65,6 +66,7 @@ Each figure that a row judges is listed once a condition. Where a bench prints t
 | ss_cold | comparator_tr | decision_us | 0.52898 (worst of 4) | at most 5 us | met |
 | ss_cold | comparator_tr | select_ok | 1 | at least 1 | met |
 | ss_cold | gates_tr | logic_ok | 1 | at least 1 | met |
+| ss_cold | replica_dc | tracking_mv | 0.0359 | at least -25 mV, at most 25 mV | met |
 | ff_hot | mirror_mc | p_copy1_na | -0.15575 | at least -3 nA, at most 3 nA | met |
 | ff_hot | mirror_mc | p_copy2_na | -0.15575 | at least -3 nA, at most 3 nA | met |
 | ff_hot | mirror_mc | p_copy3_na | -0.15575 | at least -3 nA, at most 3 nA | met |
@@ -91,6 +93,7 @@ Each figure that a row judges is listed once a condition. Where a bench prints t
 | ff_hot | comparator_tr | decision_us | 0.45161 (worst of 4) | at most 5 us | met |
 | ff_hot | comparator_tr | select_ok | 1 | at least 1 | met |
 | ff_hot | gates_tr | logic_ok | 1 | at least 1 | met |
+| ff_hot | replica_dc | tracking_mv | 0.2048 | at least -25 mV, at most 25 mV | met |
 | ff_wcs | mirror_mc | p_copy1_na | -0.084526 | at least -3 nA, at most 3 nA | met |
 | ff_wcs | mirror_mc | p_copy2_na | -0.084526 | at least -3 nA, at most 3 nA | met |
 | ff_wcs | mirror_mc | p_copy3_na | -0.084526 | at least -3 nA, at most 3 nA | met |
@@ -117,6 +120,7 @@ Each figure that a row judges is listed once a condition. Where a bench prints t
 | ff_wcs | comparator_tr | decision_us | 0.49492 (worst of 4) | at most 5 us | met |
 | ff_wcs | comparator_tr | select_ok | 1 | at least 1 | met |
 | ff_wcs | gates_tr | logic_ok | 1 | at least 1 | met |
+| ff_wcs | replica_dc | tracking_mv | 0.211 | at least -25 mV, at most 25 mV | met |
 | ss_bcs | mirror_mc | p_copy1_na | 0.032424 | at least -3 nA, at most 3 nA | met |
 | ss_bcs | mirror_mc | p_copy2_na | 0.032424 | at least -3 nA, at most 3 nA | met |
 | ss_bcs | mirror_mc | p_copy3_na | 0.032424 | at least -3 nA, at most 3 nA | met |
@@ -143,6 +147,7 @@ Each figure that a row judges is listed once a condition. Where a bench prints t
 | ss_bcs | comparator_tr | decision_us | 0.51122 (worst of 4) | at most 5 us | met |
 | ss_bcs | comparator_tr | select_ok | 1 | at least 1 | met |
 | ss_bcs | gates_tr | logic_ok | 1 | at least 1 | met |
+| ss_bcs | replica_dc | tracking_mv | 0.2332 | at least -25 mV, at most 25 mV | met |
 
 ## Misses
 
@@ -180,6 +185,7 @@ The benches print these figures as well. They are recorded here and not judged.
 | ss_cold | gates_tr | inv_static_na | 0.00078517 |
 | ss_cold | gates_tr | nand2_static_na | 0.12774 |
 | ss_cold | gates_tr | and2_static_na | 0.12735 |
+| ss_cold | replica_dc | replica_na | 24.503 |
 | ff_hot | switch_dc | off_leakage_ab_na | 2.1348 |
 | ff_hot | switch_dc | off_leakage_ba_na | 2.1348 |
 | ff_hot | switch_dc | ron_b0p2_kohm | 5.4599 |
@@ -204,6 +210,7 @@ The benches print these figures as well. They are recorded here and not judged.
 | ff_hot | gates_tr | inv_static_na | 4.6378 |
 | ff_hot | gates_tr | nand2_static_na | 9.2752 |
 | ff_hot | gates_tr | and2_static_na | 11.314 |
+| ff_hot | replica_dc | replica_na | 32.301 |
 | ff_wcs | switch_dc | off_leakage_ab_na | 0.0011913 |
 | ff_wcs | switch_dc | off_leakage_ba_na | 0.0011913 |
 | ff_wcs | switch_dc | ron_b0p2_kohm | 3.4541 |
@@ -228,6 +235,7 @@ The benches print these figures as well. They are recorded here and not judged.
 | ff_wcs | gates_tr | inv_static_na | 0.012801 |
 | ff_wcs | gates_tr | nand2_static_na | 0.14793 |
 | ff_wcs | gates_tr | and2_static_na | 0.15265 |
+| ff_wcs | replica_dc | replica_na | 28.61 |
 | ss_bcs | switch_dc | off_leakage_ab_na | 0.040362 |
 | ss_bcs | switch_dc | off_leakage_ba_na | 0.040362 |
 | ss_bcs | switch_dc | ron_b0p2_kohm | 5.8218 |
@@ -252,6 +260,7 @@ The benches print these figures as well. They are recorded here and not judged.
 | ss_bcs | gates_tr | inv_static_na | 0.1075 |
 | ss_bcs | gates_tr | nand2_static_na | 0.21934 |
 | ss_bcs | gates_tr | and2_static_na | 0.32501 |
+| ss_bcs | replica_dc | replica_na | 28.255 |
 
 ## Runs
 
@@ -259,23 +268,27 @@ Each result comes from the run below, whose folder holds its deck (deck.sp) and 
 
 | Condition | Bench | Log | Seconds |
 |---|---|---|---|
-| ss_cold | mirror_mc | build/crossings/ss_cold/mirror_mc/run.log | 0.6 |
-| ss_cold | pair_mc | build/crossings/ss_cold/pair_mc/run.log | 2.9 |
-| ss_cold | switch_dc | build/crossings/ss_cold/switch_dc/run.log | 0.3 |
-| ss_cold | comparator_tr | build/crossings/ss_cold/comparator_tr/run.log | 8.1 |
-| ss_cold | gates_tr | build/crossings/ss_cold/gates_tr/run.log | 3.5 |
-| ff_hot | mirror_mc | build/crossings/ff_hot/mirror_mc/run.log | 0.6 |
+| ss_cold | mirror_mc | build/crossings/ss_cold/mirror_mc/run.log | 0.5 |
+| ss_cold | pair_mc | build/crossings/ss_cold/pair_mc/run.log | 2.5 |
+| ss_cold | switch_dc | build/crossings/ss_cold/switch_dc/run.log | 0.2 |
+| ss_cold | comparator_tr | build/crossings/ss_cold/comparator_tr/run.log | 5.7 |
+| ss_cold | gates_tr | build/crossings/ss_cold/gates_tr/run.log | 3.4 |
+| ss_cold | replica_dc | build/crossings/ss_cold/replica_dc/run.log | 0.6 |
+| ff_hot | mirror_mc | build/crossings/ff_hot/mirror_mc/run.log | 0.5 |
 | ff_hot | pair_mc | build/crossings/ff_hot/pair_mc/run.log | 2.5 |
 | ff_hot | switch_dc | build/crossings/ff_hot/switch_dc/run.log | 0.2 |
-| ff_hot | comparator_tr | build/crossings/ff_hot/comparator_tr/run.log | 7.0 |
-| ff_hot | gates_tr | build/crossings/ff_hot/gates_tr/run.log | 3.6 |
-| ff_wcs | mirror_mc | build/crossings/ff_wcs/mirror_mc/run.log | 0.6 |
-| ff_wcs | pair_mc | build/crossings/ff_wcs/pair_mc/run.log | 2.5 |
+| ff_hot | comparator_tr | build/crossings/ff_hot/comparator_tr/run.log | 5.5 |
+| ff_hot | gates_tr | build/crossings/ff_hot/gates_tr/run.log | 3.3 |
+| ff_hot | replica_dc | build/crossings/ff_hot/replica_dc/run.log | 0.6 |
+| ff_wcs | mirror_mc | build/crossings/ff_wcs/mirror_mc/run.log | 0.5 |
+| ff_wcs | pair_mc | build/crossings/ff_wcs/pair_mc/run.log | 2.3 |
 | ff_wcs | switch_dc | build/crossings/ff_wcs/switch_dc/run.log | 0.2 |
-| ff_wcs | comparator_tr | build/crossings/ff_wcs/comparator_tr/run.log | 6.3 |
-| ff_wcs | gates_tr | build/crossings/ff_wcs/gates_tr/run.log | 3.9 |
-| ss_bcs | mirror_mc | build/crossings/ss_bcs/mirror_mc/run.log | 0.6 |
+| ff_wcs | comparator_tr | build/crossings/ff_wcs/comparator_tr/run.log | 5.9 |
+| ff_wcs | gates_tr | build/crossings/ff_wcs/gates_tr/run.log | 3.6 |
+| ff_wcs | replica_dc | build/crossings/ff_wcs/replica_dc/run.log | 0.7 |
+| ss_bcs | mirror_mc | build/crossings/ss_bcs/mirror_mc/run.log | 0.5 |
 | ss_bcs | pair_mc | build/crossings/ss_bcs/pair_mc/run.log | 2.6 |
 | ss_bcs | switch_dc | build/crossings/ss_bcs/switch_dc/run.log | 0.2 |
-| ss_bcs | comparator_tr | build/crossings/ss_bcs/comparator_tr/run.log | 6.0 |
-| ss_bcs | gates_tr | build/crossings/ss_bcs/gates_tr/run.log | 3.3 |
+| ss_bcs | comparator_tr | build/crossings/ss_bcs/comparator_tr/run.log | 6.1 |
+| ss_bcs | gates_tr | build/crossings/ss_bcs/gates_tr/run.log | 3.4 |
+| ss_bcs | replica_dc | build/crossings/ss_bcs/replica_dc/run.log | 0.7 |
