@@ -2,7 +2,7 @@ Design review table
 ===================
 
 This table lists every fault that the design review of the tree plan found in
-its two rounds, the four cases of issue 7, and one case found while building
+its two rounds, the four cases of issue 7, and two cases found while building
 the cells. For each you find what fails, how serious it is, what the plan now
 does about it, which row or run will show that the fix holds, and where that
 stands today. You use it to check that no
@@ -426,8 +426,8 @@ Each matches a finding of the second round, and the plan carries the same fix.
 Found while building the cells
 ------------------------------
 
-This case came up when the comparator was measured, and it is not a finding of
-the review.
+These cases came up when the cells and the bank options were measured, and
+they are not findings of the review.
 
 .. list-table::
    :header-rows: 1
@@ -459,3 +459,24 @@ the review.
      - ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``.
      - Unbuilt (``unbuilt:cascode_option``).
+   * - 23
+     - The settling budget gives each bank 0.5 us and the IN pin with 0.5 pF
+       0.3 us at ss 125 C, and no studied circuit comes near. The input stage
+       passes a 15 to 35 nA step in 0.25 to 0.35 us with no pin capacitance,
+       but in 6.73 to 10.92 us with 0.5 pF (Input stage study, section Step
+       response). Three time constants of 0.5 pF in 0.3 us need about 5 uS at
+       the pin, against the common-gate device's 0.29 to 0.47 uS at 25 nA. The
+       buffered PMOS bank settles in 1.7 to 3.5 us and the IN8 path in 9.4 to
+       13.2 us (Bank option study, section Results). A 15 to 35 nA step moves
+       a 10-copy PMOS bank's 2.4 pF gate line by about 40 mV at slow, about
+       0.1 pC, which takes about 200 nA on average to finish in 0.5 us, more
+       than a buffer biased at its bank's current gives.
+     - blocking
+     - Not found yet. The studies point to a gate line split among drivers of
+       its own, a class AB output that gives several times its quiescent
+       current, or a smaller line, which costs matching. The pin's line needs
+       more current in the stage or a different share of the budget.
+     - ``unbuilt:buffer_option``, ``unbuilt:input_stage``,
+       ``unbuilt:bank_step``, the stretch rows p_settling and n_settling and
+       ``minmax_tree:spec:settling``.
+     - Open (``stretch:p_settling``, ``stretch:n_settling``).
