@@ -23,7 +23,7 @@ Run `make test` to run the tests, the guard ring check on every layout, the swit
 
 Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
 
-Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair, switch and comparator datasheets.
+Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair, switch and comparator datasheets. Run `make crossings` to run the shortest bench of each cell family at the four crossings of the corners and rewrite doc/crossings.md. It stops with an error while a figure misses there, so it is not part of CI.
 
 ## Sign-off
 
@@ -53,7 +53,7 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
-| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, and the sizing sweeps |
+| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study) |
 | signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
+| doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the crossings report (doc/crossings.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
