@@ -467,15 +467,19 @@ they are not findings of the review.
        response). Three time constants of 0.5 pF in 0.3 us need about 5 uS at
        the pin, against the common-gate device's 0.29 to 0.47 uS at 25 nA. The
        buffered PMOS bank settles in 1.7 to 3.5 us and the IN8 path in 9.4 to
-       13.2 us (Bank option study, section Results). A 15 to 35 nA step moves
-       a 10-copy PMOS bank's 2.4 pF gate line by about 40 mV at slow, about
-       0.1 pC, which takes about 200 nA on average to finish in 0.5 us, more
-       than a buffer biased at its bank's current gives.
+       13.2 us (Bank option study, section Results). A class AB buffer that
+       holds the reference's drain with two followers settles a 10-copy bank
+       in 1.83 to 5.91 us, 2.38 to 4.38 us at slow (Gate buffer study,
+       section Step response). A 15 to 35 nA step moves a 10-copy PMOS
+       bank's 2.4 pF gate line by about 40 mV at slow, about 0.1 pC, which
+       takes about 200 nA on average to finish in 0.5 us, more than a buffer
+       biased at its bank's current gives.
      - blocking
-     - Not found yet. The studies point to a gate line split among drivers of
-       its own, a class AB output that gives several times its quiescent
-       current, or a smaller line, which costs matching. The pin's line needs
-       more current in the stage or a different share of the budget.
+     - Not found yet. The class AB buffer brings the banks near the stretch
+       rows' 5 us but not to 0.5 us. The studies point further to a gate line
+       split among drivers of its own, or a smaller line, which costs
+       matching. The pin's line needs more current in the stage or a
+       different share of the budget.
      - ``unbuilt:buffer_option``, ``unbuilt:input_stage``,
        ``unbuilt:bank_step``, the stretch rows p_settling and n_settling and
        ``minmax_tree:spec:settling``.

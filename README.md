@@ -53,7 +53,7 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
-| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study) |
+| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study, buffer_study) |
 | signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
 | doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the crossings report (doc/crossings.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
