@@ -1,7 +1,6 @@
 """Comparator over corners, crossings and bias"""
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -28,7 +27,6 @@ DECISION_LIMIT_US = 5.0
 TARGET_US = 0.8
 STATIC_LIMIT_NA = 100.0
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class CornerError(RuntimeError):
@@ -70,35 +68,11 @@ def deck_text(condition, netlist, deck=DECK):
 def read_figures(text):
     """Return the four decision times and every single figure of one log
 
-    decision_us must be printed once a case, every other figure once. An error
-    line, a garbled number or a missing figure raises CornerError.
+    decision_us must be printed once a case, every other figure once.
     """
-    errors = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
-    if errors:
-        raise CornerError(f"ngspice reported: {errors[0]}")
-    decisions, single = [], {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[1] not in ("decision_us",) + SINGLE:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise CornerError(f"{match[1]} reads '{match[2]}', which is not a number") from None
-        if not math.isfinite(value):
-            raise CornerError(f"{match[1]} reads {match[2]}")
-        if match[1] == "decision_us":
-            decisions.append(value)
-        elif match[1] in single:
-            raise CornerError(f"{match[1]} was printed twice")
-        else:
-            single[match[1]] = value
-    if len(decisions) != CASES:
-        raise CornerError(f"decision_us was printed {len(decisions)} times, not {CASES}")
-    missing = [name for name in SINGLE if name not in single]
-    if missing:
-        raise CornerError(f"no value for {missing[0]}")
-    return decisions, single
+    counts = dict({"decision_us": CASES}, **{name: 1 for name in SINGLE})
+    values = spice.read_counted(text, counts, CornerError)
+    return values["decision_us"], {name: values[name][0] for name in SINGLE}
 
 
 def verdicts(decisions, single):

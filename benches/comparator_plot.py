@@ -153,7 +153,7 @@ def plot(runs, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python benches/comparator_plot.py",
-                                     description="Plot one comparator decision at each corner and check it by hand.")
+                                     description="Plot one comparator decision at each corner and compare it with a hand calculation.")
     parser.add_argument("--netlist", default="build/spice/comparator.spice", help="comparator netlist")
     parser.add_argument("--out", default="build/comparator_plot", help="folder for the runs")
     parser.add_argument("--plot", default="build/comparator_plot/comparator_decision.svg", help="SVG file to write")
@@ -177,7 +177,7 @@ def main(argv=None):
             print(f"comparator_plot: {corner.name} decision {decision_us:.3f} us, node from "
                   f"{values['node_before']:.3f} to {values['node_decision']:.3f} V at the decision", flush=True)
 
-            # Check by hand at one corner
+            # Compare with the hand calculation at one corner
             if corner.name == HAND_CORNER:
                 capacitance = NODE_FF + wiring_ff(netlist.read_text())
                 estimate = hand_estimate(values["node_before"], values["node_decision"], capacitance)

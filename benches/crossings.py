@@ -1,7 +1,6 @@
 """Primitive cells at the crossings"""
 
 import argparse
-import math
 import re
 import shlex
 import shutil
@@ -31,7 +30,6 @@ BENCHES = ("mirror_mc", "pair_mc", "switch_dc", "comparator_tr", "gates_tr", "re
 
 # Deck and log patterns
 VDD_DEFAULT = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
-PRINTED = re.compile(r"^\s*(\w+)\s*=(.*)$")
 
 
 class CrossingError(RuntimeError):
@@ -243,35 +241,8 @@ def deck_text(condition, bench, deck, netlists):
 # Logs
 
 def read_figures(text, expected):
-    """Return {figure: [values]} of one log, each figure printed as often as the deck prints it
-
-    An error line, a garbled number, a figure printed too rarely or too often,
-    or a missing figure raises CrossingError.
-    """
-    errors = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
-    if errors:
-        raise CrossingError(f"ngspice reported: {errors[0]}")
-    values = {name: [] for name in expected}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if not match or match[1].lower() not in values:
-            continue
-        name, words = match[1].lower(), match[2].split()
-        try:
-            if len(words) != 1:
-                raise ValueError
-            value = float(words[0])
-        except ValueError:
-            raise CrossingError(f"{name} reads '{match[2].strip()}', which is not a number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{name} reads {words[0]}, which is not a finite number")
-        values[name].append(value)
-    for name, count in expected.items():
-        if not values[name]:
-            raise CrossingError(f"no value for {name}")
-        if len(values[name]) != count:
-            raise CrossingError(f"{name} was printed {len(values[name])} times, not {count}")
-    return values
+    """Return {figure: [values]} of one log, each figure printed as often as the deck prints it"""
+    return spice.read_counted(text, expected, CrossingError)
 
 
 # Verdicts

@@ -69,6 +69,20 @@ def run(device, chain, series, supply, forward=True):
     return units, nets, contacted
 
 
+def chains_run(device, chains, series, supply, first_forward):
+    """Whole chains as one run, alternately reversed so that neighbours share a node"""
+    units, nets, contacted = [], [], []
+    for offset, chain in enumerate(chains):
+        forward = first_forward if offset % 2 == 0 else not first_forward
+        chain_units, chain_nets_, chain_contacts = run(device, chain, series, supply, forward=forward)
+        units += chain_units
+        if nets:
+            chain_nets_, chain_contacts = chain_nets_[1:], chain_contacts[1:]
+        nets += chain_nets_
+        contacted += chain_contacts
+    return units, nets, contacted
+
+
 def device_segments(device, size, supply):
     """Split one device into two segments that the array places point-symmetrically
 
@@ -93,15 +107,8 @@ def device_segments(device, size, supply):
     # Whole chains, alternately reversed so that neighbours share a node
     halves = []
     for start in (1, parallel // 2 + 1):
-        units, nets, contacted = [], [], []
-        for offset in range(parallel // 2):
-            chain_units, chain_nets_, chain_contacts = run(device, start + offset, series, supply, forward=bool(offset % 2))
-            units += chain_units
-            if nets:
-                chain_nets_, chain_contacts = chain_nets_[1:], chain_contacts[1:]
-            nets += chain_nets_
-            contacted += chain_contacts
-        halves.append(Segment(units, nets, contacted))
+        chains = range(start, start + parallel // 2)
+        halves.append(Segment(*chains_run(device, chains, series, supply, first_forward=False)))
     return tuple(halves)
 
 
@@ -216,16 +223,8 @@ def place(record, columns, rows):
 
 
 def device_run(device, size, source):
-    """Every unit of one device as one run, chains alternately reversed so that neighbours share a node"""
-    units, nets, contacted = [], [], []
-    for chain in range(1, size.parallel + 1):
-        chain_units, chain_nets_, chain_contacts = run(device, chain, size.series, source, forward=bool(chain % 2))
-        units += chain_units
-        if nets:
-            chain_nets_, chain_contacts = chain_nets_[1:], chain_contacts[1:]
-        nets += chain_nets_
-        contacted += chain_contacts
-    return units, nets, contacted
+    """Every unit of one device as one run, supply side first"""
+    return chains_run(device, range(1, size.parallel + 1), size.series, source, first_forward=True)
 
 
 def pair_rows(record):

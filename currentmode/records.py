@@ -76,7 +76,6 @@ class Mirror(Polarised):
     feed: Optional[Device] = None
     kit: str = KIT
 
-
     @property
     def source(self):
         """Net at the source end of every chain"""
@@ -129,7 +128,6 @@ class Pair(Polarised):
     polarity: str
     device: Device
     kit: str = KIT
-
 
     @property
     def source(self):

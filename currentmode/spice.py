@@ -12,6 +12,7 @@ SPICE_INIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 # Log patterns; an index past a vector's end only warns, and then reads a wrong value
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=(.*)$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unknown subckt|could not find|unable to open|cannot open|transient op|"
                    r"upper limit \d+ should be", re.IGNORECASE)
@@ -50,6 +51,40 @@ def read_values(text, names, error=SpiceError):
     if missing:
         raise error(f"no value for {missing[0]} ({len(missing)} of {len(names)} missing)")
     return {name: found[name.lower()] for name in names}
+
+
+def read_counted(text, counts, error=SpiceError):
+    """Return {name: [values]} for every expected name in an ngspice log, in the order printed
+
+    counts gives how often each name must be printed, for a deck that prints
+    one figure once a case. An error line, a garbled number, a name printed too
+    rarely or too often, or a missing name raises the given error class.
+    """
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise error(f"ngspice reported: {errors[0]}")
+    values = {name.lower(): [] for name in counts}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match or match[1].lower() not in values:
+            continue
+        name, words = match[1].lower(), match[2].split()
+        try:
+            if len(words) != 1:
+                raise ValueError
+            value = float(words[0])
+        except ValueError:
+            raise error(f"{name} reads '{match[2].strip()}', which is not a number") from None
+        if not math.isfinite(value):
+            raise error(f"{name} reads {words[0]}, which is not a finite number")
+        values[name].append(value)
+    for name, count in counts.items():
+        found = values[name.lower()]
+        if not found:
+            raise error(f"no value for {name}")
+        if len(found) != count:
+            raise error(f"{name} was printed {len(found)} times, not {count}")
+    return {name: values[name.lower()] for name in counts}
 
 
 def spice_environment():

@@ -27,7 +27,7 @@ def test_log_reads():
     ("select_ok = 1.0000000000e+00\n", "", "no value for select_ok"),
     ("static_peak_na = 2.8157070000e+01", "static_peak_na = 2.81x", "not a number"),
     ("static_trip_na = 2.8038310000e+01", "static_trip_na = nan", "reads nan"),
-    ("select_ok = 1.0000000000e+00\n", "select_ok = 1.0000000000e+00\nselect_ok = 1.0000000000e+00\n", "printed twice"),
+    ("select_ok = 1.0000000000e+00\n", "select_ok = 1.0000000000e+00\nselect_ok = 1.0000000000e+00\n", "printed 2 times, not 1"),
     ("Note: Simulation executed", "Error: measure  t4  : out of interval\nNote: Simulation executed", "ngspice reported"),
 ])
 def test_garbled_log_fails(old, new, message):

@@ -100,6 +100,7 @@ class ArrayPlan:
         self.tracks = tracks
         self.placement = placement
         self.gate_nets = list(gate_nets)
+        self.column_gate = [self.gate_nets[0]] * placement.columns
         size = record.size(record.devices[0])
         self.width = um(size.unit_width_um)
         self.length = um(size.unit_length_um)
@@ -448,19 +449,22 @@ class MirrorLayout(Drawing):
             self.contact(middle, y)
             self.shape(METAL1, box(middle - half, y - half, middle + half, plan.bottom_dummy[0] + STRIPE_INSET + 50))
 
-    # Unit gates and the gate bus
+    # Unit gates and the gate buses
     def draw_gates(self):
+        """Draw every column's poly with contacts on its own gate's bus"""
         plan = self.plan
         low = -POLY_ENDCAP
-        for left in plan.gate_left:
+        for left, gate in zip(plan.gate_left, plan.column_gate):
             self.shape(GATPOLY, box(left, low, left + plan.length, plan.poly_top))
             span = plan.length - 2 * CONTACT_ACTIV - CONTACT
             count = span // GATE_CONTACT_PITCH + 1
             step = span // max(1, count - 1) // 5 * 5 if count > 1 else 0
             first = left + CONTACT_ACTIV + CONTACT // 2 + (span - step * (count - 1)) // 2 // 5 * 5
+            y = plan.gate_contact_ys[plan.gate_nets.index(gate)]
             for index in range(count):
-                self.contact(first + index * step, plan.gate_contact_y)
-        self.shape(METAL1, box(plan.array_left, plan.gate_bus[0], plan.array_right, plan.gate_bus[1]))
+                self.contact(first + index * step, y)
+        for low, high in plan.gate_buses:
+            self.shape(METAL1, box(plan.array_left, low, plan.array_right, high))
 
     # Metal2 tracks, Metal3 trunks and pins
     def draw_routes(self):

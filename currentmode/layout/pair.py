@@ -1,14 +1,11 @@
 """Matched pair layout"""
 
-from pathlib import Path
-
 from currentmode import pattern
-from currentmode import records as cellrecords
-from currentmode.kit import CONTACT, CONTACT_ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, VIA1, VIA2
-from currentmode.layout.helpers import LayoutError, box, write_gds
+from currentmode.kit import METAL2, METAL3, METAL3_PIN, METAL3_TEXT, VIA1, VIA2
+from currentmode.layout.helpers import LayoutError, box
 from currentmode.layout.mirror import (
-    DIODE_OFFSET, GATE_CONTACT_PITCH, MIN_TRACKS, PIN, POLY_ENDCAP, STUB_END, TRACK, TRUNK, TRUNK_PITCH,
-    ArrayPlan, MirrorLayout, RouteError, smallest_plan,
+    DIODE_OFFSET, MIN_TRACKS, PIN, STUB_END, TRACK, TRUNK, TRUNK_PITCH, ArrayPlan, MirrorLayout, RouteError,
+    smallest_plan,
 )
 
 
@@ -54,22 +51,6 @@ class PairLayout(MirrorLayout):
     def __init__(self, record, plan=None):
         super().__init__(record, plan or best_pair_plan(record))
 
-    def draw_gates(self):
-        """Draw every column's poly with contacts on its own gate's bus"""
-        plan = self.plan
-        low = -POLY_ENDCAP
-        for left, gate in zip(plan.gate_left, plan.column_gate):
-            self.shape(GATPOLY, box(left, low, left + plan.length, plan.poly_top))
-            span = plan.length - 2 * CONTACT_ACTIV - CONTACT
-            count = span // GATE_CONTACT_PITCH + 1
-            step = span // max(1, count - 1) // 5 * 5 if count > 1 else 0
-            first = left + CONTACT_ACTIV + CONTACT // 2 + (span - step * (count - 1)) // 2 // 5 * 5
-            y = plan.gate_contact_ys[plan.gate_nets.index(gate)]
-            for index in range(count):
-                self.contact(first + index * step, y)
-        for low, high in plan.gate_buses:
-            self.shape(METAL1, box(plan.array_left, low, plan.array_right, high))
-
     def draw_diode(self):
         """Take each gate bus up to a pin at the top edge, in place of the mirror's diode"""
         plan = self.plan
@@ -91,9 +72,3 @@ class PairLayout(MirrorLayout):
             self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
             self.pin(METAL3_PIN, METAL3_TEXT, net, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
 
-
-def generate(record, out_folder):
-    """Validate one record, draw it and write CELL.gds"""
-    cellrecords.validate(record)
-    layout = PairLayout(record).draw()
-    return write_gds(layout, Path(out_folder) / f"{record.name}.gds")

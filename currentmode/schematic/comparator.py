@@ -1,20 +1,15 @@
 """Comparator schematic"""
 
 import hdl21 as h
-from ihp_hdl21.pdk_data import IhpMosParams
 
 from currentmode.kit import NMOS_MODEL, PMOS_MODEL
 from currentmode.records import Replica
-from currentmode.schematic.netlist import KIT_DEVICES, cell_text, micro, write_text
+from currentmode.schematic.netlist import KIT_DEVICES, cell_text, params, write_text
 
 # Inner nets: first and second stage outputs, the third inverter's output,
 # the select's complement, the starved tails and the tristate stacks
 INNER = ("FIRST", "SECOND", "THIRD", "MAXB", "FIRST_TAIL", "SECOND_TAIL",
          "MIN_PSTACK", "MIN_NSTACK", "MAX_PSTACK", "MAX_NSTACK")
-
-
-def params(device):
-    return IhpMosParams(w=micro(device.unit_width_um), l=micro(device.unit_length_um), ng=1)
 
 
 def comparator_module(record):

@@ -1,14 +1,9 @@
 """Logic gate schematics"""
 
 import hdl21 as h
-from ihp_hdl21.pdk_data import IhpMosParams
 
 from currentmode.kit import NMOS_MODEL, PMOS_MODEL
-from currentmode.schematic.netlist import KIT_DEVICES, cell_text, micro, write_text
-
-
-def params(device):
-    return IhpMosParams(w=micro(device.unit_width_um), l=micro(device.unit_length_um), ng=1)
+from currentmode.schematic.netlist import KIT_DEVICES, cell_text, params, write_text
 
 
 def add_inverter(module, record, name, a, y, vdd, vss):

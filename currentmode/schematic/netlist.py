@@ -30,6 +30,11 @@ def micro(value_um):
     return h.Prefixed(number=Decimal(repr(float(value_um))), prefix=h.Prefix.MICRO)
 
 
+def params(device):
+    """Return the kit device parameters of one unit, one gate finger"""
+    return IhpMosParams(w=micro(device.unit_width_um), l=micro(device.unit_length_um), ng=1)
+
+
 def unit_name(device, chain, index):
     return f"{device}_P{chain}_S{index}"
 
@@ -41,13 +46,13 @@ def inner_name(device, chain, index):
 def add_chains(module, record, device, drain, gate, source, body):
     """Add one device's chains of series units from source to drain"""
     size = record.size(device)
-    params = IhpMosParams(w=micro(size.unit_width_um), l=micro(size.unit_length_um), ng=1)
+    unit = params(size)
     kit_device = KIT_DEVICES[record.model]
     for chain in range(1, size.parallel + 1):
         inner = [module.add(h.Signal(name=inner_name(device, chain, index))) for index in range(1, size.series)]
         nodes = [source] + inner + [drain]
         for index in range(1, size.series + 1):
-            instance = kit_device(params)(d=nodes[index], g=gate, s=nodes[index - 1], b=body)
+            instance = kit_device(unit)(d=nodes[index], g=gate, s=nodes[index - 1], b=body)
             module.add(instance, name=unit_name(device, chain, index))
 
 

@@ -1,17 +1,12 @@
 """Transmission gate schematic"""
 
 import hdl21 as h
-from ihp_hdl21.pdk_data import IhpMosParams
 
 from currentmode.kit import NMOS_MODEL, PMOS_MODEL
-from currentmode.schematic.netlist import KIT_DEVICES, cell_text, micro, write_text
+from currentmode.schematic.netlist import KIT_DEVICES, cell_text, params, write_text
 
 # Inner net between the inverter and the PMOS gate
 ENABLE_BAR = "ENB"
-
-
-def params(device):
-    return IhpMosParams(w=micro(device.unit_width_um), l=micro(device.unit_length_um), ng=1)
 
 
 def switch_module(record):

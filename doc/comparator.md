@@ -95,7 +95,7 @@ You repeat comparator_tr at the crossings ss -40 C and ff 125 C, both at 1.08 V,
 
 Every condition meets the 0.8 us share, but at 0.54 times the bias the slowest case takes 0.795 us at slow, so little margin is left where the bias cell runs low. The first inverter draws at most 65 nA, at ff 125 C with 2.26 times the bias. The comparator's decision time scales roughly with one over the bias current, because the first inverter's output slews at its starved current.
 
-On the schematic netlist, which carries no wiring and no junction areas, the same cases decide in 0.20 to 0.35 us at typ, so the layout's parasitics take about a third of the decision time. The bench drives the node from ideal current sources. The bank copies that drive it in the tree respond more slowly to a step, and their part counts in the banks' share of the settling budget, not in this table.
+On the schematic netlist, which carries no wiring and no junction areas, the same cases decide in 0.21 to 0.32 us at typ (`.venv/bin/python benches/comparator_corners.py`, whose default netlist is the schematic's), so the layout's parasitics take a third to a half of the extracted decision time. The bench drives the node from ideal current sources. The bank copies that drive it in the tree respond more slowly to a step, and their part counts in the banks' share of the settling budget, not in this table.
 
 ## Replica inverter
 
@@ -116,7 +116,7 @@ The testbench replica_dc sweeps a comparator's node with MAX high, reads the nod
 | tracking_mv, mean and 3 sigma, worst side | -23.2 mV | -23.6 mV | -23.1 mV |
 | replica supply current, least to greatest | 23.2 to 33.7 nA | 24.8 to 31.6 nA | 22.3 to 37.2 nA |
 
-The row is met at every corner, but with 1.4 mV of margin at slow. Without mismatch the replica sits within 0.25 mV of the trip point. A larger first inverter would track better, at the price of more capacitance on every comparator node.
+The row is met at every corner, but with 1.4 mV of margin at slow. Without mismatch the replica sits within 0.24 mV of the trip point at the four crossings (Primitive cells at the crossings, section Results). A larger first inverter would track better, at the price of more capacitance on every comparator node.
 
 ## Checks against hand calculation
 
