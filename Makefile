@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator crossings area sizing datasheet-plots test clean
+.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator bank-step crossings area sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -55,9 +55,18 @@ check-comparator: venv netlists layouts $(EXTRACTED_COMPARATOR)
 	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot \
 		--plot build/comparator_plot/comparator_decision.svg
 
+# Buffered banks' steps and loops at the corners and crossings, on their extracted netlists
+# Empty the netlist folder first, so that it holds only what signoff extract writes
+BANK_CELLS := mirror_p10_buffered mirror_n10_buffered mirror_p10_array mirror_n10_array gate_buffer_p gate_buffer_n input_stage
+bank-step: venv netlists layouts
+	rm -rf build/extracted_bank
+	signoff extract signoff/primitives.toml $(BANK_CELLS) -j 1 --out build/signoff/extract_bank --to build/extracted_bank
+	$(VENV_PYTHON) benches/bank_step.py --netlists build/extracted_bank --out build/bank_step \
+		--table build/bank_step/bank_step.md --plot build/bank_step/bank_step.svg
+
 # Shortest bench of each cell family at the crossings, written to doc/crossings.md
 # Empty the netlist folder first, so that it holds only what signoff extract writes
-CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2 replica
+CROSSING_CELLS := mirror_p10_buffered mirror_n10_buffered pair_p pair_n switch_tg comparator inv nand2 and2 replica
 crossings: venv netlists layouts
 	rm -rf build/extracted_crossings
 	signoff extract signoff/primitives.toml $(CROSSING_CELLS) -j 1 --out build/signoff/extract_crossings --to build/extracted_crossings
@@ -88,6 +97,7 @@ test: all
 	$(MAKE) check-guardring
 	$(MAKE) check-leakage
 	$(MAKE) check-comparator
+	$(MAKE) bank-step
 
 clean:
 	rm -rf build

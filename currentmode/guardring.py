@@ -93,7 +93,7 @@ def ring_holes(polygon):
 
 
 def check_kind(gate_kind, tap_kind, gates, taps):
-    """Check that one ring of the tap kind holds every gate of the gate kind"""
+    """Check that the closed rings of the tap kind hold every gate of the gate kind"""
     gate_count = gates.count()
     print(f"  {gate_kind} gates: {gate_count}")
     if gate_count == 0:
@@ -107,16 +107,17 @@ def check_kind(gate_kind, tap_kind, gates, taps):
     if not rings:
         raise CheckFailure(f"the {tap_kind} around the {gate_kind} gates is not closed (no {tap_kind} polygon has a hole)")
 
-    # Find the ring whose hole holds the gates
-    best_outside = gate_count
+    # Find the rings whose holes hold the gates
+    # A bank of several parts has a ring for each part, so each gate may lie
+    # in the hole of any closed ring of its kind.
+    holes = db.Region()
     for ring in rings:
-        holes = ring_holes(ring)
-        outside = gates.not_inside(holes).count()
-        if outside == 0:
-            print(f"  {tap_kind} ring {ring.bbox()} holds all {gate_count} {gate_kind} gates")
-            return
-        best_outside = min(best_outside, outside)
-    raise CheckFailure(f"{best_outside} of {gate_count} {gate_kind} gates lie outside the hole of every {tap_kind} ring")
+        holes += ring_holes(ring)
+    outside = gates.not_inside(holes).count()
+    if outside:
+        raise CheckFailure(f"{outside} of {gate_count} {gate_kind} gates lie outside the hole of every {tap_kind} ring")
+    rings_held = f"the {tap_kind} ring holds" if len(rings) == 1 else f"the {len(rings)} {tap_kind} rings hold"
+    print(f"  {rings_held} all {gate_count} {gate_kind} gates")
 
 
 def check_file(path):

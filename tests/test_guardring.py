@@ -120,7 +120,7 @@ def test_clean_ring_passes(tmp_path, gate_kind, tap_kind):
     path = write_layout(tmp_path / "clean.gds", gate_kind, tap_kind)
     code, output = run_check(path)
     assert_pass(code, output, "clean")
-    assert f"holds all 4 {gate_kind} gates" in output
+    assert f"the {tap_kind} ring holds all 4 {gate_kind} gates" in output
 
 
 def test_clean_ring_passes_under_klayout(tmp_path):
@@ -148,6 +148,23 @@ def test_missing_ring_fails(tmp_path, gate_kind, tap_kind):
     path = write_layout(tmp_path / "noring.gds", gate_kind, tap_kind, bars=())
     code, output = run_check(path)
     assert_fail(code, output, "noring", f"no {tap_kind} ring")
+
+
+def test_two_rings_each_holding_gates_pass(tmp_path):
+    # Draw a second ring to the right with one gate inside
+    second = [(40, 0, 72, 1), (40, 15, 72, 16), (40, 0, 41, 16), (71, 0, 72, 16)]
+    path = write_layout(tmp_path / "tworings.gds", bars=list(RING.values()) + second, extra_gates=[(45, 3)])
+    code, output = run_check(path)
+    assert_pass(code, output, "tworings")
+    assert "the 2 ptap rings hold all 5 NMOS gates" in output
+
+
+def test_gate_outside_both_rings_fails(tmp_path):
+    second = [(40, 0, 72, 1), (40, 15, 72, 16), (40, 0, 41, 16), (71, 0, 72, 16)]
+    path = write_layout(tmp_path / "outsideboth.gds", bars=list(RING.values()) + second,
+                        extra_gates=[(45, 3), (80, 3)])
+    code, output = run_check(path)
+    assert_fail(code, output, "outsideboth", "1 of 6 NMOS gates lie outside")
 
 
 def test_gate_outside_hole_fails(tmp_path):

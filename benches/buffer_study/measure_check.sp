@@ -23,6 +23,15 @@ rsecond second output 1k
 csecond output 0 1.5915n
 * Same loop with the wrong sign
 ewrong wrong 0 output 0 -1
+* Same loop with its first pole in the right half plane, 51.75 degrees
+* A negative conductance replaces rfirst, as the bias copy's own loop does at a cold corner.
+grhp 0 rhp_first g 0 1m
+gnegative rhp_first 0 rhp_first 0 -1u
+crhp rhp_first 0 1.5915n
+einvert_rhp rhp_second 0 rhp_first 0 -1
+rsecond_rhp rhp_second rhp_output 1k
+csecond_rhp rhp_output 0 1.5915n
+ewrong_rhp wrong_rhp 0 rhp_output 0 -1
 
 .control
 * Same functions and measurement lines as the DC and step decks
@@ -133,30 +142,50 @@ else
   set failed = 1
 end
 
-* Phase margin of the known loop
+* Phase margin and sign, as in the loop decks
 ac dec 40 10 1e9
-let loop = -v(output) / v(g)
-let magnitude = db(loop)
-let phase = 180 / pi * cph(loop)
-let crossing_phase_deg = 1e99
-meas ac crossing_phase_deg find phase when magnitude=0 fall=1
-let phase_margin_deg = 180 + crossing_phase_deg
-if abs(phase_margin_deg - 51.90) lt 0.2
-  echo check phase margin of the known loop: pass
-else
-  echo ERROR: check phase margin gives $&phase_margin_deg, expected 51.90
-  set failed = 1
+set loops = ( output wrong rhp_output wrong_rhp )
+set expected = ( 51.90 0 51.75 0 )
+foreach index 1 2 3 4
+  let loop = -v($loops[$index]) / v(g)
+  let magnitude = db(loop)
+  let phase = 180 / pi * cph(loop)
+  let crossing_phase_deg = 1e99
+  meas ac crossing_phase_deg find phase when magnitude=0 fall=1
+  let wrapped_deg = crossing_phase_deg - 360 * floor((crossing_phase_deg + 180) / 360)
+  let phase_margin_deg = 180 + wrapped_deg
+  let want = $expected[$index]
+  if want = 0
+    * Wrong sign must read at or above 0 degrees at the crossing
+    if wrapped_deg ge 0
+      echo check wrong sign of $loops[$index] is caught at $&wrapped_deg degrees: pass
+    else
+      echo ERROR: check wrong sign of $loops[$index] reads $&phase_margin_deg degrees of margin
+      set failed = 1
+    end
+  else
+    if (wrapped_deg lt 0) and (abs(phase_margin_deg - want) lt 0.2)
+      echo check phase margin of $loops[$index] is $&phase_margin_deg: pass
+    else
+      echo ERROR: check phase margin of $loops[$index] gives $&phase_margin_deg, expected $&want
+      set failed = 1
+    end
+  end
 end
 
-* Loop of the wrong sign starts near 180 degrees
-let loop = -v(wrong) / v(g)
-let phase = 180 / pi * cph(loop)
-let dc_phase_deg = phase[0]
-if abs(dc_phase_deg) gt 45
-  echo check wrong loop sign is caught: pass
-else
-  echo ERROR: check wrong loop sign reads $&dc_phase_deg degrees
-  set failed = 1
+* Wrapping keeps a margin of 1 degree and catches a margin of -1 degree
+set phases = ( -179 -181 -539 )
+set wrapped = ( -179 179 -179 )
+foreach index 1 2 3
+  let crossing_phase_deg = $phases[$index]
+  let wrapped_deg = crossing_phase_deg - 360 * floor((crossing_phase_deg + 180) / 360)
+  let want = $wrapped[$index]
+  if abs(wrapped_deg - want) lt 1e-6
+    echo check wrapping of $phases[$index] degrees: pass
+  else
+    echo ERROR: check wrapping of $phases[$index] degrees gives $&wrapped_deg, expected $&want
+    set failed = 1
+  end
 end
 
 * Loop below unity gives no crossing

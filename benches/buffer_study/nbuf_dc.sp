@@ -10,13 +10,15 @@ Gate buffer DC figures, NMOS bank, ff 125 C, 1.08 V
 .include buffer_cells.lib
 
 * Supplies, the buffer on its own source
-* The bias copy and trickle draw their current from the buffer's bias diode.
+* The trickle draws its current from the buffer's bias diode.
 vdd vdd 0 {supply}
 vbuffer buffer_vdd vdd 0
 vsw sw 0 0.6
 
 * NMOS bank, ten copies at 0.6 V
-xbank d g bi o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 0 nbank
+* Ammeters on the reference drain and the buffer's D and G ports give the error break-down.
+xbank bank_d g o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 nbank
+vreference d bank_d 0
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
@@ -27,12 +29,14 @@ vo7 o7 0 0.6
 vo8 o8 0 0.6
 vo9 o9 0 0.6
 vo10 o10 0 0.6
-cdrain d 0 5f
+cdrain d 0 20f
 cwire g 0 150f
 
 * Buffer and its trickle
-xbuffer d sw g bi buffer_vdd 0 nbuf_cv
-itrickle bi 0 {trickle_current}
+xbuffer buffer_d sw buffer_g bias buffer_vdd 0 gate_buffer_n
+vbuffer_d d buffer_d 0
+vbuffer_g buffer_g g 0
+itrickle bias 0 {trickle_current}
 
 * Input current fed into D
 iin vdd d 25n
@@ -60,6 +64,12 @@ foreach current 10n 25n 100n 200n
   let copy_error_na = 1e99
   let buffer_na = 1e99
   let gate_v = 1e99
+  let reference_error_na = 1e99
+  let buffer_d_na = 1e99
+  let output_na = 1e99
+  let mirror_na = 1e99
+  let leakage_na = 1e99
+  let pull_vds_mv = 1e99
 
   * D against SW
   let d_sw_mv = (v(d) - v(sw)) * 1e3
@@ -82,8 +92,28 @@ foreach current 10n 25n 100n 200n
   let buffer_na = -i(vbuffer) * 1e9
   let gate_v = v(g)
 
+  * Error break-down at D
+  * Each figure is a current into the node it names, the reference sink against the input.
+  let reference_error_na = (i(vreference) - level) * 1e9
+  let buffer_d_na = -i(vbuffer_d) * 1e9
+  let output_na = i(vbuffer_g) * 1e9
+
+  * Follower channel currents into D, apart from their junction leakage
+  * An output current output_na needs the bottom follower to carry output_na / 8 more
+  * than the top one. What the followers deliver beyond that is the fold mirror
+  * imbalance, and the rest of buffer_d_na is the buffer's junction leakage at D.
+  let channel_na = 1e99
+  let channel_na = (@n.xbuffer.xfollow_n1.nsg13_lv_nmos[ids] + @n.xbuffer.xfollow_n2.nsg13_lv_nmos[ids] - @n.xbuffer.xfollow_p1.nsg13_lv_pmos[ids] - @n.xbuffer.xfollow_p2.nsg13_lv_pmos[ids]) * 1e9
+  if channel_na lt 1e98
+    let mirror_na = channel_na + output_na / 8
+    let leakage_na = buffer_d_na - channel_na
+  end
+
+  * Drain-source voltage of the pull devices, their headroom at a low gate line
+  let pull_vds_mv = v(xbuffer.pull_drain) * 1e3
+
   * Print the figures or stop with an error
-  foreach name d_sw_mv copy_error_na buffer_na gate_v
+  foreach name d_sw_mv copy_error_na buffer_na gate_v reference_error_na buffer_d_na output_na mirror_na leakage_na pull_vds_mv
     let value = $name
     if value = 1e99
       echo ERROR: {$name}_$current is missing

@@ -14,7 +14,7 @@ vdd vdd 0 {supply}
 vsw sw 0 0.6
 
 * NMOS bank, ten copies at 0.6 V
-xbank d g bi o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 0 nbank
+xbank d g o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 nbank
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
@@ -25,24 +25,24 @@ vo7 o7 0 0.6
 vo8 o8 0 0.6
 vo9 o9 0 0.6
 vo10 o10 0 0.6
-cdrain d 0 5f
+cdrain d 0 20f
 cwire g 0 150f
 
 * Buffer, its output on the broken line
-xbuffer d sw output bi vdd 0 nbuf_cv
-itrickle bi 0 {trickle_current}
+xbuffer d sw output bias vdd 0 gate_buffer_n
+itrickle bias 0 {trickle_current}
 
 * Break the loop at the gate line
-* A 1 GH inductor carries the operating point from the output to the bank gate,
+* A 1 TH inductor carries the operating point from the output to the bank gate,
 * and a 1 F capacitor drives the bank gate with the AC source.
-lbreak output g 1e9
+lbreak output g 1e12
 cbreak g drive 1
 vdrive drive 0 dc 0 ac 1
 
-* Dummy bank loads the output, its drains following the real ones
+* Dummy bank loads the output, its reference drain following the real one
+* The buffer's bias copy sits on the output inside the cell, so its own loop stays closed.
 edummy_d dummy_d 0 d 0 1
-edummy_bi dummy_bi 0 bi 0 1
-xdummy dummy_d output dummy_bi o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 0 nbank
+xdummy dummy_d output o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 nbank
 cdummy_wire output 0 150f
 
 * Input current fed into D
@@ -67,25 +67,28 @@ foreach current 10n 25n 200n
   let loop = -v(output) / v(g)
   let magnitude = db(loop)
   let phase = 180 / pi * cph(loop)
-  let dc_gain_db = magnitude[0]
-  let dc_phase_deg = phase[0]
-  echo dc_gain_db = $&dc_gain_db
+  let gain_10hz_db = magnitude[0]
+  echo gain_10hz_db = $&gain_10hz_db
 
   * Phase margin at the first unity crossing
-  * A loop that starts far from 0 degrees has the wrong sign and gives no margin.
+  * The phase at the crossing, wrapped into -180 to 180 degrees, lies below 0 for a stable
+  * loop of the right sign. A loop of the wrong sign, or one with no margin, lies above 0.
+  * The phase at 10 Hz cannot tell the sign, since the bias copy's own loop can start the
+  * loop near -180 degrees at a cold corner.
   let crossover_hz = 1e99
   let crossing_phase_deg = 1e99
   meas ac crossover_hz when magnitude=0 fall=1
   meas ac crossing_phase_deg find phase when magnitude=0 fall=1
-  if abs(dc_phase_deg) gt 45
-    echo ERROR: loop phase at 10 Hz is $&dc_phase_deg degrees at $current
+  if crossing_phase_deg = 1e99
+    echo ERROR: no unity crossing at $current
     set failed = 1
   else
-    if crossing_phase_deg = 1e99
-      echo ERROR: no unity crossing at $current
+    let wrapped_deg = crossing_phase_deg - 360 * floor((crossing_phase_deg + 180) / 360)
+    if wrapped_deg ge 0
+      echo ERROR: loop phase at the crossing is $&wrapped_deg degrees at $current
       set failed = 1
     else
-      let phase_margin_deg = 180 + crossing_phase_deg
+      let phase_margin_deg = 180 + wrapped_deg
       echo crossover_hz = $&crossover_hz
       echo phase_margin_deg = $&phase_margin_deg
     end

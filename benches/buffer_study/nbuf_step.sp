@@ -14,7 +14,7 @@ vdd vdd 0 {supply}
 vsw sw 0 0.6
 
 * NMOS bank, ten copies at 0.6 V
-xbank d g bi o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 0 nbank
+xbank d g o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 0 nbank
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
@@ -25,12 +25,12 @@ vo7 o7 0 0.6
 vo8 o8 0 0.6
 vo9 o9 0 0.6
 vo10 o10 0 0.6
-cdrain d 0 5f
+cdrain d 0 20f
 cwire g 0 150f
 
 * Buffer and its trickle
-xbuffer d sw g bi vdd 0 nbuf_cv
-itrickle bi 0 {trickle_current}
+xbuffer d sw g bias vdd 0 gate_buffer_n
+itrickle bias 0 {trickle_current}
 
 * Input current fed into D, stepped at 1 us
 * The dc value serves the operating point of the final currents, and the transient starts from the wave's first value.
@@ -48,11 +48,11 @@ define copy_current(x) -x
 set strict_errorhandling
 optran 1 1 1 0 10u 0
 
-set starts = ( 15n 35n 25n )
-set ends = ( 35n 15n 26n )
-set names = ( up down )
+set starts = ( 15n 35n 100n 200n 25n )
+set ends = ( 35n 15n 200n 100n 26n )
+set names = ( up down high_up high_down )
 set failed = 0
-foreach index 1 2 3
+foreach index 1 2 3 4 5
   let step_from_na = $starts[$index] * 1e9
   let step_to_na = $ends[$index] * 1e9
   echo running the step from $&step_from_na nA to $&step_to_na nA
@@ -73,7 +73,7 @@ foreach index 1 2 3
   tran 10n 31u 0 20n
   let edge = 1u
 
-  if $index = 3
+  if $index = 5
     * Overshoot of copy 1 against the step size
     let overshoot_pct = 1e99
     let end_miss = 1e99

@@ -14,7 +14,7 @@ vdd vdd 0 {supply}
 vsw sw 0 0.6
 
 * PMOS bank, ten copies at 0.6 V
-xbank d g bi o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vdd vdd pbank
+xbank d g o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vdd pbank
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
@@ -25,16 +25,20 @@ vo7 o7 0 0.6
 vo8 o8 0 0.6
 vo9 o9 0 0.6
 vo10 o10 0 0.6
-cdrain d 0 5f
+cdrain d 0 20f
 cwire g 0 100f
 
 * Buffer and its trickle
-xbuffer d sw g bi vdd 0 pbuf_cv
-itrickle vdd bi {trickle_current}
+xbuffer d sw g bias vdd 0 gate_buffer_p
+itrickle vdd bias {trickle_current}
 
-* Input current drawn from D, stepped at 1 us
+* Input stage common-gate device
+xinput d input_gate input_source 0 sg13_lv_nmos w=0.15u l=10u
+vinput_gate input_gate 0 0.5
+
+* Input current drawn from its source, stepped at 1 us
 * The dc value serves the operating point of the final currents, and the transient starts from the wave's first value.
-iin d 0 dc 35n pwl(0 15n 1u 15n 1.01u 35n)
+iin input_source 0 dc 35n pwl(0 15n 1u 15n 1.01u 35n)
 .nodeset v(d)=0.6
 
 .control
@@ -48,11 +52,11 @@ define copy_current(x) x
 set strict_errorhandling
 optran 1 1 1 0 10u 0
 
-set starts = ( 15n 35n 25n )
-set ends = ( 35n 15n 26n )
-set names = ( up down )
+set starts = ( 15n 35n 100n 200n 25n )
+set ends = ( 35n 15n 200n 100n 26n )
+set names = ( up down high_up high_down )
 set failed = 0
-foreach index 1 2 3
+foreach index 1 2 3 4 5
   let step_from_na = $starts[$index] * 1e9
   let step_to_na = $ends[$index] * 1e9
   echo running the step from $&step_from_na nA to $&step_to_na nA
@@ -73,7 +77,7 @@ foreach index 1 2 3
   tran 10n 31u 0 20n
   let edge = 1u
 
-  if $index = 3
+  if $index = 5
     * Overshoot of copy 1 against the step size
     let overshoot_pct = 1e99
     let end_miss = 1e99

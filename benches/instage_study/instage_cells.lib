@@ -1,25 +1,28 @@
 * Input stage cells
 
-* Regulated common-gate stage, amplifier biased from the bias pin
-.subckt instage_fixed d pin sense bias vdd vss
-* Bias mirror
-xbias bias bias vdd vdd sg13_lv_pmos w=0.5u l=10u
-xload vg bias vdd vdd sg13_lv_pmos w=0.5u l=10u
-* Amplifier, four long units in series
-xamp0 vg sense amp1 vss sg13_lv_nmos w=0.15u l=10u
-xamp1 amp1 sense amp2 vss sg13_lv_nmos w=0.15u l=10u
-xamp2 amp2 sense amp3 vss sg13_lv_nmos w=0.15u l=10u
-xamp3 amp3 sense vss vss sg13_lv_nmos w=0.15u l=10u
-* Common-gate device
-xcg d vg pin vss sg13_lv_nmos w=0.15u l=10u
-* Compensation capacitor
-xcomp vg vss cap_cmim w=14u l=14u
-.ends
+* Regulated common-gate input stage
+* The compensation capacitor on VG sits outside the cell, beside it.
+.subckt input_stage IN D VG BIAS TRICKLE VDD VSS
 
-* Earlier stage of the bank option study, for comparison
-* Its amplifier load is a bank copy and a trickle current into vg, both outside the cell.
-.subckt instage_earlier d pin vg sense vss
-xamp vg sense vss vss sg13_lv_nmos w=0.15u l=10u
-xcg d vg pin vss sg13_lv_nmos w=0.5u l=4u
-xcomp vss vg vss vss sg13_lv_nmos w=5u l=5u
+* Bias mirror, four diode units
+xbias0 BIAS BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+xbias1 BIAS BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+xbias2 BIAS BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+xbias3 BIAS BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+
+* Amplifier load, two units into VG
+xload0 VG BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+xload1 VG BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+
+* Trickle, one unit into the gate buffer's bias
+xtrickle TRICKLE BIAS VDD VDD sg13_lv_pmos w=0.5u l=10u
+
+* Amplifier, four long units in series
+xamplifier0 VG IN amplifier_1 VSS sg13_lv_nmos w=0.15u l=10u
+xamplifier1 amplifier_1 IN amplifier_2 VSS sg13_lv_nmos w=0.15u l=10u
+xamplifier2 amplifier_2 IN amplifier_3 VSS sg13_lv_nmos w=0.15u l=10u
+xamplifier3 amplifier_3 IN VSS VSS sg13_lv_nmos w=0.15u l=10u
+
+* Common-gate device
+xcommon_gate D VG IN VSS sg13_lv_nmos w=0.15u l=10u
 .ends

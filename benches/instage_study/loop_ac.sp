@@ -6,6 +6,7 @@ Input stage loop gain, fast
 .temp -40
 .param supply = 1.2
 .param bias_current = 5n
+.param cap_side = 16u
 
 .option rshunt=1e13 reltol=1e-4 abstol=1e-15
 .include instage_cells.lib
@@ -13,45 +14,27 @@ Input stage loop gain, fast
 * Supply
 vdd vdd 0 {supply}
 
-* PMOS bank, reference diode with its current sensed
-xref0 ref1 d vdd vdd sg13_lv_pmos w=2u l=10u
-xref1 ref_d d ref1 vdd sg13_lv_pmos w=2u l=10u
-vref ref_d d 0
-* Ten copies at 0.6 V
-xcopy0a copy0 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy0b out d copy0 vdd sg13_lv_pmos w=2u l=10u
-xcopy1a copy1 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy1b out d copy1 vdd sg13_lv_pmos w=2u l=10u
-xcopy2a copy2 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy2b out d copy2 vdd sg13_lv_pmos w=2u l=10u
-xcopy3a copy3 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy3b out d copy3 vdd sg13_lv_pmos w=2u l=10u
-xcopy4a copy4 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy4b out d copy4 vdd sg13_lv_pmos w=2u l=10u
-xcopy5a copy5 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy5b out d copy5 vdd sg13_lv_pmos w=2u l=10u
-xcopy6a copy6 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy6b out d copy6 vdd sg13_lv_pmos w=2u l=10u
-xcopy7a copy7 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy7b out d copy7 vdd sg13_lv_pmos w=2u l=10u
-xcopy8a copy8 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy8b out d copy8 vdd sg13_lv_pmos w=2u l=10u
-xcopy9a copy9 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy9b out d copy9 vdd sg13_lv_pmos w=2u l=10u
-vout out 0 0.6
+* Amplifier half, its pin driven from the break
+* The pin of xamplifier follows the break, so its common-gate device loads vg as in the closed loop.
+vd_amplifier amplifier_d 0 0.6
+xamplifier amplifier_in amplifier_d vg amplifier_bias amplifier_trickle vdd 0 input_stage
+xcomp vg 0 cap_cmim w={cap_side} l={cap_side}
+ibias_amplifier amplifier_bias 0 {bias_current}
+xamplifier_buffer amplifier_trickle amplifier_trickle 0 0 sg13_lv_nmos w=0.6u l=8u
+edrive amplifier_in 0 sense 0 1
 
-* Input stage, loop broken at the amplifier gate
-xstage d pin sense bias vdd 0 instage_fixed
-ibias bias 0 {bias_current}
+* Pin half, its vg copied from the amplifier half
+* The ideal source on the vg of xpin takes the current of that copy's own amplifier.
+vd_pin pin_d 0 0.6
+xpin pin pin_d pin_vg pin_bias pin_trickle vdd 0 input_stage
+ibias_pin pin_bias 0 {bias_current}
+xpin_buffer pin_trickle pin_trickle 0 0 sg13_lv_nmos w=0.6u l=8u
+ecopy pin_vg 0 vg 0 1
+
+* Break, closed for the operating point and open for AC
 lbreak pin sense 1e9
 cbreak sense drive 1
 vdrive drive 0 dc 0 ac 1
-* Copy of the amplifier loads the pin, its drain following vg
-efollow follow 0 xstage.vg 0 1
-xload0 follow pin load1 0 sg13_lv_nmos w=0.15u l=10u
-xload1 load1 pin load2 0 sg13_lv_nmos w=0.15u l=10u
-xload2 load2 pin load3 0 sg13_lv_nmos w=0.15u l=10u
-xload3 load3 pin 0 0 sg13_lv_nmos w=0.15u l=10u
 
 * Input current and pin capacitance
 iin pin 0 10n

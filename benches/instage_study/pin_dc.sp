@@ -6,6 +6,7 @@ Input stage pin voltage, ff 125 C, 1.08 V
 .temp 125
 .param supply = 1.08
 .param bias_current = 5n
+.param cap_side = 16u
 
 .option rshunt=1e13 reltol=1e-4 abstol=1e-15
 .include instage_cells.lib
@@ -14,44 +15,22 @@ Input stage pin voltage, ff 125 C, 1.08 V
 vdd vdd 0 {supply}
 vstage stage_vdd vdd 0
 
-* PMOS bank, reference diode with its current sensed
-xref0 ref1 d vdd vdd sg13_lv_pmos w=2u l=10u
-xref1 ref_d d ref1 vdd sg13_lv_pmos w=2u l=10u
-vref ref_d d 0
-* Ten copies at 0.6 V
-xcopy0a copy0 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy0b out d copy0 vdd sg13_lv_pmos w=2u l=10u
-xcopy1a copy1 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy1b out d copy1 vdd sg13_lv_pmos w=2u l=10u
-xcopy2a copy2 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy2b out d copy2 vdd sg13_lv_pmos w=2u l=10u
-xcopy3a copy3 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy3b out d copy3 vdd sg13_lv_pmos w=2u l=10u
-xcopy4a copy4 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy4b out d copy4 vdd sg13_lv_pmos w=2u l=10u
-xcopy5a copy5 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy5b out d copy5 vdd sg13_lv_pmos w=2u l=10u
-xcopy6a copy6 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy6b out d copy6 vdd sg13_lv_pmos w=2u l=10u
-xcopy7a copy7 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy7b out d copy7 vdd sg13_lv_pmos w=2u l=10u
-xcopy8a copy8 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy8b out d copy8 vdd sg13_lv_pmos w=2u l=10u
-xcopy9a copy9 d vdd vdd sg13_lv_pmos w=2u l=10u
-xcopy9b out d copy9 vdd sg13_lv_pmos w=2u l=10u
-vout out 0 0.6
-
-* Input stage, its output current sensed
-vstage_out d stage_d 0
-xstage stage_d pin pin bias stage_vdd 0 instage_fixed
+* Input stage, D held at 0.6 V as the gate buffer holds it
+vd stage_d 0 0.6
+xstage pin stage_d vg bias trickle stage_vdd 0 input_stage
+xcomp vg 0 cap_cmim w={cap_side} l={cap_side}
 ibias bias 0 {bias_current}
+
+* Trickle into the gate buffer's bias diode, sensed
+vtrickle trickle buffer_bias 0
+xbuffer_bias buffer_bias buffer_bias 0 0 sg13_lv_nmos w=0.6u l=8u
 
 * Input current
 iin pin 0 10n
 .nodeset v(pin)=0.2
 
 .control
-set figures = ( pin_v_10n pin_v_25n pin_v_200n cg_vgs_v_10n cg_vgs_v_25n cg_vgs_v_200n supply_na_10n supply_na_25n supply_na_200n gm_us_10n gm_us_25n gm_us_200n )
+set figures = ( pin_v_10n pin_v_25n pin_v_200n cg_vgs_v_10n cg_vgs_v_25n cg_vgs_v_200n vg_v_10n vg_v_25n vg_v_200n supply_na_10n supply_na_25n supply_na_200n trickle_na_10n trickle_na_25n trickle_na_200n gm_us_10n gm_us_25n gm_us_200n )
 
 * Mark every figure missing
 foreach name $figures
@@ -60,9 +39,10 @@ end
 
 * Sweep the input current
 dc iin 5n 210n 5n
-let cg_vgs = v(xstage.vg) - v(pin)
+let cg_vgs = v(vg) - v(pin)
 let supply_current = -i(vstage) * 1e9
-let gm = deriv(i(vstage_out)) / deriv(cg_vgs) * 1e6
+let trickle_current = i(vtrickle) * 1e9
+let gm = deriv(-i(vd)) / deriv(cg_vgs) * 1e6
 
 * Pin voltage
 meas dc pin_v_10n find v(pin) at=10n
@@ -74,10 +54,20 @@ meas dc cg_vgs_v_10n find cg_vgs at=10n
 meas dc cg_vgs_v_25n find cg_vgs at=25n
 meas dc cg_vgs_v_200n find cg_vgs at=200n
 
-* Supply current of the stage, bias diode included
+* Gate of the common-gate device
+meas dc vg_v_10n find v(vg) at=10n
+meas dc vg_v_25n find v(vg) at=25n
+meas dc vg_v_200n find v(vg) at=200n
+
+* Supply current of the stage, bias diode and trickle included
 meas dc supply_na_10n find supply_current at=10n
 meas dc supply_na_25n find supply_current at=25n
 meas dc supply_na_200n find supply_current at=200n
+
+* Trickle current
+meas dc trickle_na_10n find trickle_current at=10n
+meas dc trickle_na_25n find trickle_current at=25n
+meas dc trickle_na_200n find trickle_current at=200n
 
 * Transconductance of the common-gate device, from the slope of the sweep
 meas dc gm_us_10n find gm at=10n

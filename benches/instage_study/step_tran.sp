@@ -6,6 +6,7 @@ Input stage step response, slow
 .temp 125
 .param supply = 1.2
 .param bias_current = 5n
+.param cap_side = 16u
 
 .option rshunt=1e13 reltol=1e-4 abstol=1e-15
 .include instage_cells.lib
@@ -42,8 +43,12 @@ vout out 0 0.6
 
 * Input stage, its output current sensed
 vstage_out d stage_d 0
-xstage stage_d pin pin bias vdd 0 instage_fixed
+xstage pin stage_d vg bias trickle vdd 0 input_stage
+xcomp vg 0 cap_cmim w={cap_side} l={cap_side}
 ibias bias 0 {bias_current}
+
+* Trickle into the gate buffer's bias diode
+xbuffer_bias trickle trickle 0 0 sg13_lv_nmos w=0.6u l=8u
 
 * Input current step at 2 us and pin capacitance
 iin pin 0 pwl(0 15n 2u 15n 2.01u 35n)

@@ -388,7 +388,11 @@ class MirrorLayout(Drawing):
         self.draw_dummies()
         self.draw_gates()
         self.draw_routes()
-        self.draw_diode()
+        # Pair records have no gate_line, and their draw_diode draws the gates
+        if getattr(self.record, "gate_line", False):
+            self.draw_gate_pin()
+        else:
+            self.draw_diode()
         self.draw_ring()
         self.draw_well()
         return self.layout
@@ -509,6 +513,35 @@ class MirrorLayout(Drawing):
         self.shape(METAL2, box(trunk.x - sign * STUB_END, y - half, trunk.x + offset + sign * STUB_END, y + half))
         self.via(VIA2, trunk.x, y)
         self.via(VIA1, trunk.x + offset, y)
+
+    def gate_pin_x(self):
+        """Return the free trunk position nearest the middle, which carries the gate line's pin"""
+        plan = self.plan
+        middle = (plan.array_left + plan.array_right) // 2
+        free = [x for x in plan.free_positions
+                if plan.array_left + STUB_END <= x - DIODE_OFFSET and x + DIODE_OFFSET <= plan.array_right - STUB_END]
+        if not free:
+            raise LayoutError(f"{self.record.name}: no free trunk position is left for the gate line")
+        return min(free, key=lambda position: abs(position - middle))
+
+    def draw_gate_pin(self):
+        """Raise the gate bus on a free trunk to the pin G at the top edge"""
+        plan = self.plan
+        half = TRACK // 2
+        x = self.gate_pin_x()
+        sign = 1 if x < (plan.array_left + plan.array_right) // 2 else -1
+        offset = sign * DIODE_OFFSET
+
+        # Via1 on the bus, Metal2 across to the trunk's Via2
+        y = (plan.gate_bus[0] + plan.gate_bus[1]) // 2
+        self.shape(METAL2, box(x - sign * STUB_END, y - half, x + offset + sign * STUB_END, y + half))
+        self.via(VIA2, x, y)
+        self.via(VIA1, x + offset, y)
+
+        # Trunk and pin
+        top = plan.ring_box[3]
+        self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
+        self.pin(METAL3_PIN, METAL3_TEXT, self.record.gate, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
 
     def draw_ring(self):
         """Draw the tap ring around the array, with the supply pin on its bottom bar"""

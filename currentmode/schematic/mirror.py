@@ -2,6 +2,7 @@
 
 import hdl21 as h
 
+from currentmode.schematic import bank
 from currentmode.schematic.netlist import add_chains, cell_text, write_text
 
 
@@ -17,7 +18,7 @@ def mirror_module(record):
     nets = {}
     for port in record.ports:
         nets[port] = module.add(h.Port(name=port))
-    gate, supply = nets["IN"], nets[record.supply]
+    gate, supply = nets[record.gate], nets[record.supply]
 
     # Chain unit devices from the supply to each device's drain
     for device in record.devices:
@@ -26,6 +27,8 @@ def mirror_module(record):
 
 
 def unit_count(record):
+    if record.buffer:
+        return bank.unit_count(record)
     return sum(record.size(device).units for device in record.devices)
 
 
@@ -41,5 +44,7 @@ def netlist_text(record):
 
 
 def write_netlist(record, folder):
-    """Write folder/CELL.spice"""
+    """Write folder/CELL.spice, a buffered bank through its own module"""
+    if record.buffer:
+        return bank.write_netlist(record, folder)
     return write_text(record.name, folder, netlist_text(record))
