@@ -66,7 +66,7 @@ bank-step: venv netlists layouts
 
 # Shortest bench of each cell family at the crossings, written to doc/crossings.md
 # Empty the netlist folder first, so that it holds only what signoff extract writes
-CROSSING_CELLS := mirror_p10_buffered mirror_n10_buffered pair_p pair_n switch_tg comparator inv nand2 and2 replica
+CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2 replica
 crossings: venv netlists layouts
 	rm -rf build/extracted_crossings
 	signoff extract signoff/primitives.toml $(CROSSING_CELLS) -j 1 --out build/signoff/extract_crossings --to build/extracted_crossings
@@ -77,6 +77,8 @@ datasheet-plots: venv netlists $(EXTRACTED_COMPARATOR)
 	$(VENV_PYTHON) benches/switch_leakage.py --out build/switch_leakage --plot doc/switch_leakage.svg
 	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot --plot doc/comparator_decision.svg
 	$(VENV_PYTHON) benches/pair_histogram.py build/signoff/primitives/spec/pair_mc --plot doc/pair_histogram.svg
+	$(MAKE) bank-step
+	cp build/bank_step/bank_step.svg doc/bank_step.svg
 
 # Gate and cell area of every cell, from the last signoff run
 area: venv

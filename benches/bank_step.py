@@ -67,6 +67,15 @@ DRAIN_LIMIT_MV = 50.0
 OVERHEAD_LIMIT_NA = 100.0
 OVERHEAD_CASE = "100 nA"
 
+# NMOS gate line at 10 nA at ff 125 C and 1.08 V, the sizing study's 0.1 V
+# above VSS, which the buffer's output stage must reach
+GATE_FLOOR_V = 0.1
+GATE_FLOOR_CASE = ("nmos", "ff_hot", "10 nA")
+
+# Systematic copy error at 25 nA, the plan's 0.3 nA (section Inputs and banks)
+COPY_LIMIT_NA = 0.3
+COPY_CASE = "25 nA"
+
 # Overshoot cross-check tolerance, percentage points of the step
 # A second-order loop with 62.1 degrees predicts 7.0 % overshoot, and with 59.7 degrees 9.0 %.
 # The gate buffer study measured 4.8 % and 7.0 % on those loops at typ and 25 nA (Gate buffer
@@ -436,7 +445,12 @@ def step_deck(bank, condition, composite, cases):
                   f"let dc{index}_drain_mv = ({drain} - v(sw)) * 1000",
                   f"echo dc{index}_drain_mv = $&dc{index}_drain_mv",
                   f"let dc{index}_overhead_na = (-i(vdd) - {current:g}e-9{copies_sum}) * 1e9",
-                  f"echo dc{index}_overhead_na = $&dc{index}_overhead_na"]
+                  f"echo dc{index}_overhead_na = $&dc{index}_overhead_na",
+                  f"let dc{index}_gate_v = v(xbank.g)",
+                  f"echo dc{index}_gate_v = $&dc{index}_gate_v"]
+        for copy in range(1, COPIES + 1):
+            lines += [f"let dc{index}_copy{copy}_na = ({bank.sign:g} * i(vout{copy}) - {current:g}e-9) * 1e9",
+                      f"echo dc{index}_copy{copy}_na = $&dc{index}_copy{copy}_na"]
     for index, case in enumerate(cases, 1):
         lines += ["", f"* Case {index}, {case.label}",
                   f"echo running case {index}, {case.label}",
@@ -570,6 +584,19 @@ def read_finals(log, index, sign):
 
 
 # Measurements
+
+def worst_copy(errors):
+    """Return the copy error of largest size with its sign, and its copy number, the first on a tie"""
+    if len(errors) != COPIES:
+        raise BenchError(f"{len(errors)} copy errors, not {COPIES}")
+    pick = 0
+    for index, error in enumerate(errors):
+        if not math.isfinite(error):
+            raise BenchError(f"copy {index + 1} has no finite error")
+        if abs(error) > abs(errors[pick]):
+            pick = index
+    return errors[pick], pick + 1
+
 
 def crossing_time(times, values, index, level):
     """Time at which the line from sample index to index + 1 passes level"""
@@ -750,6 +777,10 @@ class Figure:
             return abs(self.value) <= DRAIN_LIMIT_MV
         if self.kind == "overhead":
             return self.case != OVERHEAD_CASE or self.value <= OVERHEAD_LIMIT_NA
+        if self.kind == "copy":
+            return self.case != COPY_CASE or abs(self.value) <= COPY_LIMIT_NA
+        if self.kind == "gate":
+            return (self.bank, self.condition, self.case) != GATE_FLOOR_CASE or self.value >= GATE_FLOOR_V
         return self.value >= MARGIN_TARGET_DEG
 
     @property
@@ -762,6 +793,11 @@ class Figure:
             return f"within {DRAIN_LIMIT_MV:g} mV"
         if self.kind == "overhead":
             return f"at most {OVERHEAD_LIMIT_NA:g} nA" if self.case == OVERHEAD_CASE else "printed"
+        if self.kind == "copy":
+            return f"within {COPY_LIMIT_NA:g} nA" if self.case == COPY_CASE else "printed"
+        if self.kind == "gate":
+            floor = (self.bank, self.condition, self.case) == GATE_FLOOR_CASE
+            return f"at least {GATE_FLOOR_V:g} V" if floor else "printed"
         return f"at least {MARGIN_TARGET_DEG:g} degrees"
 
     @property
@@ -792,7 +828,9 @@ TABLE_TITLES = {"settling": ("Settling (us)", "Slowest copy", "us"),
                 "margin": ("Phase margin (degrees)", "Gain at 10 Hz, crossover", "degrees"),
                 "pin": ("IN pin (V)", "Input", "V"),
                 "drain": ("Reference drain against SW (mV)", "Input", "mV"),
-                "overhead": ("Buffer and stage current (nA)", "Input", "nA")}
+                "overhead": ("Buffer and stage current (nA)", "Input", "nA"),
+                "copy": ("Worst copy error (nA)", "Copy", "nA"),
+                "gate": ("Gate line (V)", "Input", "V")}
 
 
 def figure_table(figures, kind):
@@ -828,6 +866,12 @@ def document_text(command, chosen, figures, checks, failures, seconds, jobs):
     lines += figure_table(figures, "pin") + [""] + figure_table(figures, "drain")
     lines += ["", "The buffer and stage current is the supply current less the input and the copies.", ""]
     lines += figure_table(figures, "overhead")
+    lines += ["", "Each copy's error is its current less the input current, and the table gives the copy of largest "
+              "error with its sign.", ""]
+    lines += figure_table(figures, "copy")
+    lines += ["", "The gate line is the buffer's output, which the NMOS bank's output stage must bring to "
+              f"{GATE_FLOOR_V:g} V above VSS at 10 nA at ff_hot.", ""]
+    lines += figure_table(figures, "gate")
     lines += ["", "## Settling", "",
               f"Each figure is the time from the input's edge until the slowest of the ten copies last enters "
               f"{BAND * 100:g} % of its final current, on the extracted composite.", ""]
@@ -909,12 +953,14 @@ def run_step(task, netlists, work):
     results = {}
     label = "the log"
     try:
-        names = [f"dc{index}_{figure}" for index in range(1, len(DC_NA) + 1)
-                 for figure in ("pin_v", "drain_mv", "overhead_na")]
+        figures = ["pin_v", "drain_mv", "overhead_na", "gate_v"] + [f"copy{copy}_na" for copy in range(1, COPIES + 1)]
+        names = [f"dc{index}_{figure}" for index in range(1, len(DC_NA) + 1) for figure in figures]
         values = spice.read_values(log, names, BenchError)
         for index, current in enumerate(DC_NA, 1):
+            errors = [values[f"dc{index}_copy{copy}_na"] for copy in range(1, COPIES + 1)]
             results[DcCase(current)] = (values[f"dc{index}_pin_v"], values[f"dc{index}_drain_mv"],
-                                        values[f"dc{index}_overhead_na"])
+                                        values[f"dc{index}_overhead_na"], worst_copy(errors),
+                                        values[f"dc{index}_gate_v"])
         for index, case in enumerate(cases, 1):
             label = f"case {index}, {case.label}"
             finals = read_finals(log, index, task.bank.sign)
@@ -1011,6 +1057,9 @@ def collect(tasks, outcomes):
                     figures.append(Figure(bank, condition, case.label, "pin", first, "at the final current"))
                 figures.append(Figure(bank, condition, case.label, "drain", second, "at the final current"))
                 figures.append(Figure(bank, condition, case.label, "overhead", rest[0], "at the final current"))
+                error, copy = rest[1]
+                figures.append(Figure(bank, condition, case.label, "copy", error, f"copy {copy}"))
+                figures.append(Figure(bank, condition, case.label, "gate", rest[2], "at the final current"))
             elif task.kind == "step" and isinstance(first, Overshoot):
                 small[bank] = first
             elif task.kind == "step":
@@ -1097,7 +1146,7 @@ def main(argv=None):
     seconds = time.monotonic() - started
 
     # Figures with their conditions
-    for kind in ("pin", "drain", "overhead"):
+    for kind in ("pin", "drain", "overhead", "copy", "gate"):
         print()
         print("\n".join(figure_table(figures, kind)))
     print()

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 This table lists every fault that the design review of the tree plan found in
-its two rounds, the four cases of issue 7, and two cases found while building
+its two rounds, the four cases of issue 7, and four cases found while building
 the cells. For each you find what fails, how serious it is, what the plan now
 does about it, which row or run will show that the fix holds, and where that
 stands today. You use it to check that no
@@ -11,10 +11,9 @@ known failure is forgotten before the tree is signed off.
 The plan is the document Current-mode MIN/MAX tree on IHP SG13G2, and a section
 name in parentheses refers to it. The figures of rows 1 to 21 are those of
 Design review of the tree plan. The cases of issue 7 came from reading the plan
-against the specification, and their figures have not been simulated. The only
-figures that the project has measured itself come from the sign-off run of the
-plain mirrors in Multi-copy current mirror, section Sign-off figures, and the
-table says so where it uses them.
+against the specification, and their figures have not been simulated. Figures
+that the project has measured itself come from its sign-off runs, studies and
+benches, and each row names the document and section that holds them.
 
 Severity follows the review. A blocking case stops the design, a serious case
 must be mended before sign-off, and a minor case costs time or coverage only.
@@ -61,16 +60,19 @@ The first round took the plan before any design work.
        switching point, by cascodes or by a gate buffer that holds the
        reference's drain there. A replica of the first inverter gives that
        level. The systematic part may take 0.3 nA (Inputs and banks).
-     - Primitives rows n_copy1 to n_copy10, the sizing study's copy error
-       against drain voltage, ``unbuilt:cascode_option``,
+     - Primitives rows n_copy1 to n_copy10, the project's rows
+       buffered_p_copy1 to 10 and buffered_n_copy1 to 10, the bank step
+       bench's copy error at 25 nA, ``unbuilt:cascode_option``,
        ``minmax_tree:spec:offset_layer1`` to
-       ``minmax_tree:spec:offset_layer3`` and
-       ``unbuilt:crossings`` for ff 125 C.
-     - Unbuilt (``unbuilt:cascode_option``). The n_copy rows are met by the
-       dense banks (worst mean and 3 sigma 1.20 nA), but a copy at 0.6 V
-       still reads 0.26 to 0.37 nA above its reference at slow, at or over
-       the 0.3 nA budget (Multi-copy current mirror, section Sign-off
-       figures).
+       ``minmax_tree:spec:offset_layer3`` and the crossing run for
+       ff 125 C.
+     - Open (``primitives:spec:buffered_p_copy*``). The buffered banks hold
+       the reference's drain within 9 mV of SW and leave at most 0.202 nA
+       of systematic error at 25 nA at every corner and crossing. The
+       buffered NMOS bank meets the copy limit with mismatch (2.35 nA at
+       fast), the buffered PMOS bank misses it (3.92 nA, row 24), and the
+       n_copy rows stay on the plain banks (Multi-copy current mirror,
+       section Buffered banks).
    * - 2
      - The plan's random parts of 1.92, 1.92 and 2.39 % add in quadrature to
        3.61 %, not the 3.3 % assumed. A Monte Carlo run at ff -40 C gave a
@@ -98,12 +100,13 @@ The first round took the plan before any design work.
        ss 125 C. The tree schematic's settling bench runs at ss 125 C for
        every input before the layout is drawn (Budgets, Settling).
      - Stretch rows p_settling and n_settling, the sizing study's gate-line
-       time constant at ss 125 C against a transient run,
-       ``unbuilt:buffer_option``, ``unbuilt:bank_step``,
-       ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
-     - Open (``stretch:p_settling``, ``stretch:n_settling``). The sign-off run
-       of the plain mirrors gives 7.87 us for the PMOS bank at slow and up to
-       8.06 us for the NMOS bank.
+       time constant at ss 125 C against a transient run, the bank step
+       bench, ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
+     - Open (``bank_step:pmos_settling``, ``bank_step:nmos_settling``,
+       ``bank_step:nmos_margin``). The buffered banks meet the stretch rows
+       with 4.14 us (PMOS) and 4.38 us (NMOS) at slow, but miss the budget's
+       0.8 and 0.5 us, and the NMOS loop keeps 56.5 to 59.8 degrees in three
+       cases (Multi-copy current mirror, section Buffered banks).
    * - 4
      - A layer-3 comparator node holds 16 to 29 fF of devices (two on and six
        off switches and the first inverter) and 7 to 12 fF of wire over 50 to
@@ -272,8 +275,12 @@ The second round came after the first mirror layouts were measured. Rows 14 to
      - Each IN pin is specified for 0 to 0.5 pF and 10 to 200 nA, and the
        circuit of row 16 takes the pin out of the loop (Ports of minmax_tree).
        This is part of case 7.2.
-     - ``unbuilt:bank_step`` and ``unbuilt:pin_capacitance``.
-     - Unbuilt (``unbuilt:pin_capacitance``).
+     - The bank step bench (``make bank-step``) and
+       ``unbuilt:pin_capacitance``.
+     - Unbuilt (``unbuilt:pin_capacitance``). The buffered PMOS bank senses
+       its reference's drain behind the input stage and keeps 60.1 degrees
+       or more with 0 and 0.5 pF on IN at every corner and crossing; the
+       tree's benches do not drive their pins through 0.5 pF yet.
    * - 16
      - With the pin inside the buffer loop, the loop gain spans about 200 to 1
        over 0 to 0.5 pF and 10 to 200 nA. A bank set for 60 degrees at 0.5 pF
@@ -285,11 +292,14 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        The buffer's bias follows its bank's current, and the pin's settling
        has its own 0.3 us line in the budget (Inputs and banks). This is part
        of case 7.2.
-     - ``unbuilt:bank_step`` at 10 and 200 nA with 0 and 0.5 pF at every
+     - The bank step bench at 10 and 200 nA with 0 and 0.5 pF at every
        corner and crossing, the sizing study's IN pin condition of at least
-       0.3 V at 200 nA, 1.08 V and ss -40 C, ``unbuilt:input_stage`` and
+       0.3 V at 200 nA, 1.08 V and ss -40 C, and
        ``minmax_tree:spec:settling``.
-     - Unbuilt (``unbuilt:input_stage``, ``unbuilt:bank_step``).
+     - Open (``bank_step:pmos_settling``, ``bank_step:buffer_current``). The
+       pin holds within 6 mV from 10 to 200 nA and at 0.322 V at 200 nA at
+       ss -40 C and 1.08 V, and the loop keeps 60.1 degrees or more, but a
+       15 to 35 nA step with 0.5 pF settles in 4.06 to 10.55 us.
    * - 17
      - All eight inputs share one trim code, though each reaches OUT through
        its own reference and output copy with about 1 % gain sigma. The eight
@@ -390,9 +400,8 @@ Each matches a finding of the second round, and the plan carries the same fix.
      - Matches rows 15 and 16. The pins are specified for 0 to 0.5 pF and 10
        to 200 nA, and a regulated input stage keeps the pin out of the loop
        (Inputs and banks).
-     - ``unbuilt:bank_step``, ``unbuilt:pin_capacitance`` and
-       ``unbuilt:input_stage``.
-     - Unbuilt (``unbuilt:pin_capacitance``).
+     - The bank step bench and ``unbuilt:pin_capacitance``.
+     - Unbuilt (``unbuilt:pin_capacitance``), as row 15.
    * - 7.3
      - All inputs share one trim code. With 65 um2 devices the plan's formula
        gives about 1 % gain sigma at 27 C (27.1 x 2.2 mV x 1.41 / 8.06), and
@@ -420,8 +429,9 @@ Each matches a finding of the second round, and the plan carries the same fix.
        ``unbuilt:nmos_gate_ff125`` and ``unbuilt:crossings``.
      - Study met, as row 18. The sweep shows the case at W/L 0.5 (0.012 V at
        10 nA at ff 125 C, slightly above VSS rather than below it), and the
-       table's W/L of 0.0114 holds 0.149 V. The buffer's output stage is not
-       built yet (``unbuilt:buffer_option``).
+       table's W/L of 0.0114 holds 0.149 V. The buffered NMOS bank's output
+       stage brings its gate line to 0.151 V at 10 nA at ff 125 C and 1.08 V
+       (Multi-copy current mirror, section Buffered banks).
 
 Found while building the cells
 ------------------------------
@@ -456,9 +466,12 @@ they are not findings of the review.
        bank's 11 devices, which a diode-connected reference loses, still
        leaves the NMOS bank at -0.42 nA at ff 125 C and 1.08 V (Cascode
        study, section Conclusion).
-     - ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
+     - The bank step bench's drain and copy error figures,
+       ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``.
-     - Unbuilt (``unbuilt:cascode_option``).
+     - Unbuilt (``unbuilt:cascode_option``). The buffered banks take SW on a
+       pin and hold their reference's drain within 9 mV of it. The tree that
+       joins the replica's SW to the banks is not built.
    * - 23
      - The settling budget gives each bank 0.5 us and the IN pin with 0.5 pF
        0.3 us at ss 125 C, and no studied circuit comes near. The input stage
@@ -480,7 +493,45 @@ they are not findings of the review.
        split among drivers of its own, or a smaller line, which costs
        matching. The pin's line needs more current in the stage or a
        different share of the budget.
-     - ``unbuilt:buffer_option``, ``unbuilt:input_stage``,
-       ``unbuilt:bank_step``, the stretch rows p_settling and n_settling and
+     - The bank step bench, the stretch rows p_settling and n_settling and
        ``minmax_tree:spec:settling``.
-     - Open (``stretch:p_settling``, ``stretch:n_settling``).
+     - Open (``bank_step:pmos_settling``, ``bank_step:nmos_settling``). The
+       drawn buffered banks settle 15 to 35 nA in 3.20 to 4.91 us (PMOS,
+       0 pF), 4.06 to 10.55 us (PMOS, 0.5 pF) and 2.86 to 5.04 us (NMOS) at
+       the corners and crossings, and meet the stretch rows at the locked
+       corners (Multi-copy current mirror, section Buffered banks).
+   * - 24
+     - The class AB gate buffer adds a random error at the reference's
+       drain, common to every copy of the bank. At balance its output
+       carries no current, so the followers' difference current, which flows
+       into D, is their quiescent current times the mismatch of the four
+       fold mirrors. The drawn buffered PMOS bank reads a mean and 3 sigma of
+       3.51 to 3.92 nA at fast against 3 nA, and the NMOS bank 1.96 to
+       2.35 nA, against 0.97 and 1.20 nA for the plain banks. The error and
+       the loop's speed both follow the quiescent current and the fold
+       mirrors' size, so at a fixed phase margin they trade one for the
+       other. A build with output mirrors of twice the units, run through
+       buffered_mc and the bank step bench, brought the PMOS bank to
+       3.35 nA and its worst margin from 60.1 to 57.6 degrees, and the
+       buffer study found that 0.3 nA sigma would take a loop about three
+       times slower (Gate buffer study, section Monte Carlo).
+     - blocking
+     - Not found yet. A buffer that senses D as a voltage, with its error
+       amplifier's input on a gate, draws no current from D, but its loop
+       holds two integrating nodes and needs a zero (Inputs and banks). The
+       plain banks carry the specification's copy rows meanwhile.
+     - The project's rows buffered_p_copy1 to 10 and buffered_n_copy1 to 10,
+       and ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``.
+     - Open (``primitives:spec:buffered_p_copy*``).
+   * - 25
+     - The buffered banks are large. Side by side with their parts they take
+       8,975 um2 (PMOS) and 8,115 um2 (NMOS) of bounding box, most of it
+       empty, because each buffer is two long rows of 42 or 50 devices. The
+       tree's fifteen banks drawn so would pass the tile's 2e4 um2 several
+       times over.
+     - serious
+     - Not found yet. The buffers need a compact layout of more rows, and
+       the parts of a bank a placement that folds them under the array.
+     - ``minmax_tree:spec:area``.
+     - Unbuilt (``minmax_tree:spec:area``).

@@ -577,3 +577,41 @@ def test_net_without_capacitor_and_garbled_value_fail(tmp_path):
         bank_step.net_capacitance(paths["mirror_n10_buffered"], "mirror_n10_buffered", "g")
     with pytest.raises(BenchError, match="touches out1"):
         bank_step.net_capacitance(paths["mirror_n10_array"], "mirror_n10_array", "out1")
+
+
+# Worst copy error
+
+@pytest.mark.parametrize("errors,picked", [
+    ([0.1, -0.25, 0.2] + [0.0] * 7, (-0.25, 2)),
+    ([0.1, 0.2, -0.25] + [0.0] * 7, (-0.25, 3)),
+    ([0.3] + [0.0] * 8 + [-0.31], (-0.31, 10)),
+    ([-0.31] + [0.0] * 8 + [0.3], (-0.31, 1)),
+])
+def test_worst_copy_in_both_orders(errors, picked):
+    print(f"errors {errors}: worst {picked}")
+    assert bank_step.worst_copy(errors) == picked
+
+
+def test_worst_copy_of_missing_or_garbled_errors_fails():
+    with pytest.raises(BenchError, match="9 copy errors"):
+        bank_step.worst_copy([0.0] * 9)
+    with pytest.raises(BenchError, match="no finite error"):
+        bank_step.worst_copy([0.0] * 9 + [float("nan")])
+
+
+@pytest.mark.parametrize("case,value,met", [("25 nA", 0.299, True), ("25 nA", -0.301, False), ("25 nA", 0.301, False),
+                                            ("200 nA", 2.0, True)])
+def test_copy_error_limit_holds_at_25_na(case, value, met):
+    found = bank_step.Figure("nmos", "ff_hot", case, "copy", value, "copy 1")
+    print(f"copy error {value} nA at {case}: {found.result} against {found.target}")
+    assert found.met == met
+
+
+@pytest.mark.parametrize("bank,condition,case,value,met", [
+    ("nmos", "ff_hot", "10 nA", 0.101, True), ("nmos", "ff_hot", "10 nA", 0.099, False),
+    ("nmos", "typ", "10 nA", 0.05, True), ("pmos", "ff_hot", "10 nA", 0.05, True),
+])
+def test_gate_floor_holds_only_for_the_nmos_bank_at_its_case(bank, condition, case, value, met):
+    found = bank_step.Figure(bank, condition, case, "gate", value, "")
+    print(f"gate {value} V for {bank} at {condition}, {case}: {found.result} against {found.target}")
+    assert found.met == met
