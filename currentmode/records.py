@@ -589,8 +589,7 @@ def stage_records():
 
 def array_records():
     """The 10-copy arrays of the buffered banks, their gate lines on the pin G"""
-    return [Mirror(name=f"mirror_{polarity}{MAX_COPIES}_array", polarity=polarity, copies=MAX_COPIES, gate_line=True,
-                   **BANK_SIZES[polarity]) for polarity in ("p", "n")]
+    return [bank.array for bank in buffered_records()]
 
 
 def buffered_records():

@@ -161,7 +161,8 @@ class BankLayout(Drawing):
         for net in ("IN", "G"):
             x = array.gate_pin_x() if net == "G" else array.plan.trunks[net].x
             x += self.array.dx
-            found[self.bank_net(self.array, net)].append(Terminal(net, top - PIN // 2, x, x, x))
+            bank_net = self.bank_net(self.array, net)
+            found[bank_net].append(Terminal(bank_net, top - PIN // 2, x, x, x))
 
         # Part tracks
         for part in self.parts[1:]:

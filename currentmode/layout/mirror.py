@@ -388,11 +388,7 @@ class MirrorLayout(Drawing):
         self.draw_dummies()
         self.draw_gates()
         self.draw_routes()
-        # Pair records have no gate_line, and their draw_diode draws the gates
-        if getattr(self.record, "gate_line", False):
-            self.draw_gate_pin()
-        else:
-            self.draw_diode()
+        self.draw_diode()
         self.draw_ring()
         self.draw_well()
         return self.layout
@@ -502,17 +498,32 @@ class MirrorLayout(Drawing):
                 self.pin(METAL3_PIN, METAL3_TEXT, net, pin)
 
     def draw_diode(self):
-        """Join the reference drain to the gate bus"""
+        """Join the reference drain to the gate bus, or raise the bus to its own pin G"""
+        plan = self.plan
+        if self.record.gate_line:
+            self.raise_bus(self.gate_pin_x(), plan.gate_bus, self.record.gate)
+            return
+        trunk = plan.trunks[self.record.devices[0]]
+        self.step_to_trunk(trunk.x, (plan.gate_bus[0] + plan.gate_bus[1]) // 2)
+
+    def step_to_trunk(self, x, y):
+        """Join a gate bus at y to the trunk at x, the bus's Via1 beside the trunk's Via2 towards the middle"""
         plan = self.plan
         half = TRACK // 2
-        trunk = plan.trunks[self.record.devices[0]]
-        y = (plan.gate_bus[0] + plan.gate_bus[1]) // 2
-        middle = (plan.array_left + plan.array_right) // 2
-        sign = 1 if trunk.x < middle else -1
+        sign = 1 if x < (plan.array_left + plan.array_right) // 2 else -1
         offset = sign * DIODE_OFFSET
-        self.shape(METAL2, box(trunk.x - sign * STUB_END, y - half, trunk.x + offset + sign * STUB_END, y + half))
-        self.via(VIA2, trunk.x, y)
-        self.via(VIA1, trunk.x + offset, y)
+        self.shape(METAL2, box(x - sign * STUB_END, y - half, x + offset + sign * STUB_END, y + half))
+        self.via(VIA2, x, y)
+        self.via(VIA1, x + offset, y)
+
+    def raise_bus(self, x, bus, net):
+        """Take one gate bus up a trunk at x to the pin of net at the top edge"""
+        plan = self.plan
+        y = (bus[0] + bus[1]) // 2
+        self.step_to_trunk(x, y)
+        top = plan.ring_box[3]
+        self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
+        self.pin(METAL3_PIN, METAL3_TEXT, net, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
 
     def gate_pin_x(self):
         """Return the free trunk position nearest the middle, which carries the gate line's pin"""
@@ -523,25 +534,6 @@ class MirrorLayout(Drawing):
         if not free:
             raise LayoutError(f"{self.record.name}: no free trunk position is left for the gate line")
         return min(free, key=lambda position: abs(position - middle))
-
-    def draw_gate_pin(self):
-        """Raise the gate bus on a free trunk to the pin G at the top edge"""
-        plan = self.plan
-        half = TRACK // 2
-        x = self.gate_pin_x()
-        sign = 1 if x < (plan.array_left + plan.array_right) // 2 else -1
-        offset = sign * DIODE_OFFSET
-
-        # Via1 on the bus, Metal2 across to the trunk's Via2
-        y = (plan.gate_bus[0] + plan.gate_bus[1]) // 2
-        self.shape(METAL2, box(x - sign * STUB_END, y - half, x + offset + sign * STUB_END, y + half))
-        self.via(VIA2, x, y)
-        self.via(VIA1, x + offset, y)
-
-        # Trunk and pin
-        top = plan.ring_box[3]
-        self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
-        self.pin(METAL3_PIN, METAL3_TEXT, self.record.gate, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
 
     def draw_ring(self):
         """Draw the tap ring around the array, with the supply pin on its bottom bar"""

@@ -1,12 +1,8 @@
 """Matched pair layout"""
 
 from currentmode import pattern
-from currentmode.kit import METAL2, METAL3, METAL3_PIN, METAL3_TEXT, VIA1, VIA2
-from currentmode.layout.helpers import LayoutError, box
-from currentmode.layout.mirror import (
-    DIODE_OFFSET, MIN_TRACKS, PIN, STUB_END, TRACK, TRUNK, TRUNK_PITCH, ArrayPlan, MirrorLayout, RouteError,
-    smallest_plan,
-)
+from currentmode.layout.helpers import LayoutError
+from currentmode.layout.mirror import MIN_TRACKS, TRUNK_PITCH, ArrayPlan, MirrorLayout, RouteError, smallest_plan
 
 
 class PairPlan(ArrayPlan):
@@ -54,21 +50,6 @@ class PairLayout(MirrorLayout):
     def draw_diode(self):
         """Take each gate bus up to a pin at the top edge, in place of the mirror's diode"""
         plan = self.plan
-        half = TRACK // 2
-        middle = (plan.array_left + plan.array_right) // 2
-        for net, (low, high) in zip(plan.gate_nets, plan.gate_buses):
-            x = plan.gate_trunks[net]
-            y = (low + high) // 2
-
-            # Step from the bus to the trunk beside it, as the mirror's diode does
-            sign = 1 if x < middle else -1
-            offset = sign * DIODE_OFFSET
-            self.shape(METAL2, box(x - sign * STUB_END, y - half, x + offset + sign * STUB_END, y + half))
-            self.via(VIA1, x + offset, y)
-            self.via(VIA2, x, y)
-
-            # Trunk and pin
-            top = plan.ring_box[3]
-            self.shape(METAL3, box(x - TRUNK // 2, y - STUB_END, x + TRUNK // 2, top))
-            self.pin(METAL3_PIN, METAL3_TEXT, net, box(x - TRUNK // 2, top - PIN, x + TRUNK // 2, top))
+        for net, bus in zip(plan.gate_nets, plan.gate_buses):
+            self.raise_bus(plan.gate_trunks[net], bus, net)
 

@@ -1,17 +1,13 @@
 """Buffered bank schematic"""
 
-import re
-from io import StringIO
-
 import hdl21 as h
 from ihp_hdl21.primitives import CAP_CMIM, IhpCapParams
 
 from currentmode import records as library
-from currentmode.schematic.netlist import micro, write_text
+from currentmode.schematic.netlist import cell_text, micro, write_text
 
 # The bank instantiates its parts by name, so its netlist holds one
 # subcircuit and the parts come from their own cells' netlists.
-CAPACITOR_LINE = re.compile(r"\+ w='([0-9.]+u)' l='([0-9.]+u)' m='1' ")
 
 
 def part(record):
@@ -58,37 +54,17 @@ def parts(record):
 
 
 def netlist_text(record):
-    """Return the SPICE text of one buffered bank, its capacitor written without a multiplier"""
+    """Return the SPICE text of one buffered bank"""
     buffer, stage = parts(record)
     kind = "PMOS" if record.polarity == "p" else "NMOS"
     header = [record.name, f"{kind} bank of {record.copies} copies with its gate buffer"
               + (" and input stage" if stage else ""),
               f"parts: {record.array.name}, {buffer.name}" + (f", {stage.name}" if stage else "")]
-    text = StringIO()
-    h.netlist(bank_module(record, buffer, stage), text, fmt="spice", domain="currentmode")
-    lines = text.getvalue().splitlines()
-
-    # Take m off the capacitor
-    found = 0
-    for index, line in enumerate(lines):
-        if line.startswith("+ w="):
-            match = CAPACITOR_LINE.fullmatch(line)
-            if not match:
-                raise RuntimeError(f"{record.name}: unexpected size line from the netlister: {line!r}")
-            lines[index] = f"+ w={match[1]} l={match[2]}"
-            found += 1
-    if found != (1 if stage else 0):
-        raise RuntimeError(f"{record.name}: the netlister wrote {found} capacitors")
-    if any(re.search(r"\b(m|mult)\s*=", line, re.IGNORECASE) for line in lines):
-        raise RuntimeError(f"{record.name}: a multiplier is left in the netlist")
-
-    # Keep the bank's own subcircuit under the project's header
-    body = lines[next(index for index, line in enumerate(lines) if line.upper().startswith(".SUBCKT")):]
-    header = [f"* {line}" for line in header] + ["* Written by currentmode.schematic with hdl21 and ihp-hdl21", ""]
-    return "\n".join(header + body).rstrip() + "\n"
+    return cell_text(bank_module(record, buffer, stage), record.name, unit_count(record), header)
 
 
 def unit_count(record):
+    """Kit devices of the bank's own subcircuit, the input stage's capacitor"""
     return 1 if record.input_stage else 0
 
 
