@@ -507,7 +507,8 @@ they are not findings of the review.
        into D, is their quiescent current times the mismatch of the four
        fold mirrors. The drawn buffered PMOS bank reads a mean and 3 sigma of
        3.51 to 3.92 nA at fast against 3 nA, and the NMOS bank 1.96 to
-       2.35 nA, against 0.97 and 1.20 nA for the plain banks. The error and
+       2.35 nA, against 0.97 and 1.20 nA for the plain banks (Multi-copy
+       current mirror, section Copy error with mismatch). The error and
        the loop's speed both follow the quiescent current and the fold
        mirrors' size, so at a fixed phase margin they trade one for the
        other. A build with output mirrors of twice the units, run through
@@ -527,7 +528,8 @@ they are not findings of the review.
    * - 25
      - The buffered banks are large. Side by side with their parts they take
        8,975 um2 (PMOS) and 8,115 um2 (NMOS) of bounding box, most of it
-       empty, because each buffer is two long rows of 42 or 50 devices. The
+       empty, because each buffer is two long rows of 42 or 50 devices
+       (Multi-copy current mirror, section Design of Buffered banks). The
        tree's fifteen banks drawn so would pass the tile's 2e4 um2 several
        times over.
      - serious

@@ -61,7 +61,7 @@ The figures below come from `signoff run signoff/primitives.toml` on the extract
 | p_settling, slowest copy to 5 % after 15 to 35 nA, on mirror_p10_buffered | 3.65 us | 4.14 us | 3.20 us | 5 us (stretch) | met |
 | n_settling, slowest copy to 5 % after 15 to 35 nA, on mirror_n10_buffered | 3.46 us | 4.38 us | 2.86 us | 5 us (stretch) | met |
 
-Both banks meet their copy rows with more than half the margin left. The NMOS reference sits at 0.29 to 0.31 V at 25 nA, so a plain copy at 0.6 V carries 0.26 to 0.37 nA more than the reference at slow, at or above the plan's systematic budget of 0.3 nA. The buffered banks hold the reference's drain at SW and bring that to 0.202 nA or less (section Buffered banks). mirror_tr measures the buffered banks, whose gate buffers bring the settling within the stretch rows' 5 us. A plain diode at 25 nA takes 11.9 to 15.5 us (PMOS) and 21.8 to 33.7 us (NMOS) to charge its gate line of 2.4 or 3.9 pF.
+Both banks meet their copy rows with more than half the margin left. The NMOS reference sits at 0.29 to 0.31 V at 25 nA, so a plain copy at 0.6 V carries 0.26 to 0.37 nA more than the reference at slow, at or above the plan's systematic budget of 0.3 nA. The buffered banks hold the reference's drain at SW and bring that to 0.202 nA or less (section Buffered banks). mirror_tr measures the buffered banks, whose gate buffers bring the settling within the stretch rows' 5 us. When mirror_tr measured the plain banks, in the sign-off run at commit bdd219a, a plain diode at 25 nA took 11.9 to 15.5 us (PMOS) and 21.8 to 33.7 us (NMOS) to charge its gate line of 2.4 or 3.9 pF.
 
 ## Area
 
@@ -257,7 +257,7 @@ Each buffered bank is drawn from parts that are cells of their own, and LVS sees
 
 The gate buffer is a current conveyor. Two complementary followers join at the reference's drain D and hold it at SW, their gates set one gate-source voltage either side of SW by two level diodes that stand on SW. When the input current and the reference current differ, the followers take the difference, and cascoded fold mirrors copy it to a push-pull output that drives G until the two currents agree. A bias copy on G, a small device from the bank's rail, feeds the buffer's bias diode together with a trickle that comes in on BIAS, so the buffer's current follows the bank's current and the trickle keeps the buffer alive when the bank carries nothing. The trickle is the buffer's start-up path.
 
-The sizes come from the gate buffer study and the input stage study (benches/buffer_study and benches/instage_study, each with its README). The drawn buffers differ from the study's final buffers in one respect. Their output stages are smaller, a total gain of 3 for the PMOS buffer and 6 for the NMOS buffer against the study's 6 and 8, because the extracted banks kept as little as 35 degrees (PMOS) and 47 degrees (NMOS) of phase margin with the study's output stages, from the wiring between the parts.
+The sizes come from the gate buffer study and the input stage study (benches/buffer_study and benches/instage_study, each with its README). The drawn buffers differ from the study's final buffers in one respect. Their output stages are smaller, a total gain of 3 for the PMOS buffer and 6 for the NMOS buffer against the study's 6 and 8, because a build with the study's output stages, run through the bank step bench, kept as little as 35 degrees (PMOS) and 47 degrees (NMOS) of phase margin on the extracted banks, from the wiring between the parts.
 
 | Cell | Devices | Gate area | Cell size |
 |---|---|---|---|
@@ -267,7 +267,7 @@ The sizes come from the gate buffer study and the input stage study (benches/buf
 | mirror_p10_buffered | 76 and the capacitor | 522.9 um2 | 236.3 x 37.9 um, 8,975 um2 |
 | mirror_n10_buffered | 138 | 674.9 um2 | 251.0 x 32.3 um, 8,115 um2 |
 
-The areas are signoff's figures of the run behind the tables below.
+The gate areas are the records' sums, the part sizes the layout generator's printout of `make layouts`, and the bank areas signoff's figures of the sign-off run at this release.
 
 The parts stand side by side on one bottom line, the array on the left, then the buffer, and in the PMOS bank the input stage and its capacitor. Each part keeps its own guard ring. The nets between parts rise on Metal4 from their Metal3 tracks into a channel above the parts, where each net runs on its own Metal5 line, 2 um from the next, so that D and G couple little to their neighbours. The rails are joined ring to ring in Metal1. The parts' own labels are taken out of the bank, which labels its ports again in its top cell. The layout is not yet compact: the buffers' two rows are long, and most of the bounding box is empty.
 
@@ -309,7 +309,7 @@ The buffers miss the plan's 100 nA at 100 nA of input at most corners, the NMOS 
 
 ### Copy error with mismatch
 
-buffered_mc runs both buffered banks with 40 mismatch samples at typ, slow and fast, the copies and SW at 0.6 V and 25 nA in, and the project's rows buffered_p_copy1 to 10 and buffered_n_copy1 to 10 hold them to the limits of the specification's copy rows. The NMOS bank meets them with a worst mean and 3 sigma of 2.35 nA at fast. The PMOS bank misses with 3.51 to 3.92 nA at fast and stands in signoff/pending. A run of the same NMOS bank inside mirror_mc, where the samples draw other mismatch, read 3.13 nA at fast for one copy, so the NMOS bank's margin lies within the spread of a 40-sample estimate. mirror_mc itself therefore still measures the plain mirror_p10 and mirror_n10.
+buffered_mc runs both buffered banks with 40 mismatch samples at typ, slow and fast, the copies and SW at 0.6 V and 25 nA in, and the project's rows buffered_p_copy1 to 10 and buffered_n_copy1 to 10 hold them to the limits of the specification's copy rows. The NMOS bank meets them with a worst mean and 3 sigma of 2.35 nA at fast. The PMOS bank misses with 3.51 to 3.92 nA at fast and stands in signoff/pending. A trial run of mirror_mc with the buffered NMOS bank in place of mirror_n10 (`signoff sim signoff/primitives.toml mirror_mc --corner fast --samples 40`), where the samples draw other mismatch, read 3.13 nA at fast for one copy, so the NMOS bank's margin lies within the spread of a 40-sample estimate. mirror_mc itself therefore still measures the plain mirror_p10 and mirror_n10.
 
 The error comes from the buffer, not from the array. At the balance point the buffer's output carries no current, so the followers' difference current, which flows into D, is the followers' quiescent current times the mismatch of the four fold mirrors. All ten copies then move together. The gate buffer study's Monte Carlo breaks the error down by device group and finds only the fold mirrors' pairs there (Gate buffer study, section Monte Carlo). The error follows the quiescent current and the fold mirrors' size, while the loop's speed at a fixed phase margin follows the same two, so the error and the settling time trade against each other. Design review row 24 records it.
 
