@@ -1,21 +1,17 @@
-Buffered bank step response, 15 to 35 nA
+Mirror step response, 15 to 35 nA
 
 * Defaults for a run outside signoff
 .param vdd=1.2
 .param ilow=15n
 .param ihigh=35n
 .param vcopy=0.6
-.param pbias=5n
-.param nbias=1n
 
-* Supply, and the switching point that the replica gives in the tree
+* Supply
 vsupply vdd 0 {vdd}
-vswitch sw 0 {vcopy}
 
-* Buffered PMOS bank, the input drawn from IN to ground through the input stage
+* PMOS bank, the reference drawn from IN to ground
 * The dc value serves the operating point of the final currents, and the transient starts from the pulse's 15 nA.
-xp inp p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 sw pbias vdd 0 mirror_p10_buffered
-ipbias pbias 0 {pbias}
+xp inp p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 vdd mirror_p10
 ipref inp 0 dc {ihigh} pulse({ilow} {ihigh} 1u 10n 10n 1 2)
 vp1 p1 0 {vcopy}
 vp2 p2 0 {vcopy}
@@ -28,9 +24,8 @@ vp8 p8 0 {vcopy}
 vp9 p9 0 {vcopy}
 vp10 p10 0 {vcopy}
 
-* Buffered NMOS bank, the input fed from VDD into IN
-xn inn n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 sw nbias vdd 0 mirror_n10_buffered
-inbias nbias 0 {nbias}
+* NMOS bank, the reference fed from VDD into IN
+xn inn n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 0 mirror_n10
 inref vdd inn dc {ihigh} pulse({ilow} {ihigh} 1u 10n 10n 1 2)
 vn1 n1 0 {vcopy}
 vn2 n2 0 {vcopy}
@@ -69,7 +64,8 @@ let n_final9 = -i(vn9)
 let n_final10 = -i(vn10)
 
 * Step the references at 1 us
-tran 10n 40u 0 20n
+* A plain diode bank settles in tens of microseconds, the NMOS one slowest, so the run is long.
+tran 10n 300u 0 50n
 let edge = 1u
 
 * Worst relative error of each bank

@@ -2,7 +2,7 @@
 
 import json
 import os
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 from pathlib import Path
 from typing import Optional
 
@@ -66,14 +66,8 @@ class Mirror(Polarised):
 
     The reference and the copies may differ in size. When feed is given, the
     last copy is the feed copy and takes that size. With gate_line the common
-    gate has its own pin G, apart from the reference's drain IN, for a gate
-    buffer to drive.
-
-    With buffer the cell is a buffered bank. Its array has the gate line apart,
-    a gate buffer holds the reference's drain at SW and drives the gate line,
-    and BIAS takes the buffer's trickle. With input_stage (PMOS banks only) a
-    regulated common-gate stage holds IN and passes its current to the
-    reference's drain, and BIAS takes the stage's bias instead.
+    gate has its own pin G, apart from the reference's drain IN, for a circuit
+    outside the cell to drive.
     """
 
     name: str
@@ -84,8 +78,6 @@ class Mirror(Polarised):
     feed: Optional[Device] = None
     kit: str = KIT
     gate_line: bool = False
-    buffer: bool = False
-    input_stage: bool = False
 
     @property
     def source(self):
@@ -99,7 +91,7 @@ class Mirror(Polarised):
 
     @property
     def gate(self):
-        """Common gate net: the reference's drain, or the gate line G that a buffer drives"""
+        """Common gate net: the reference's drain, or the gate line G"""
         return "G" if self.gate_line else "IN"
 
     @property
@@ -109,19 +101,9 @@ class Mirror(Polarised):
 
     @property
     def ports(self):
-        if self.buffer:
-            return self.devices + ["SW", "BIAS", "VDD", "VSS"]
         if self.gate_line:
             return ["IN", "G"] + self.devices[1:] + [self.supply]
         return self.devices + [self.supply]
-
-    @property
-    def array(self):
-        """The array of a buffered bank, its gate line on the pin G"""
-        if not self.buffer:
-            return self
-        return replace(self, name=f"mirror_{self.polarity}{self.copies}_array", gate_line=True, buffer=False,
-                       input_stage=False)
 
     def kinds(self):
         """Return the device kinds that the record sizes, in order"""
@@ -141,60 +123,6 @@ class Mirror(Polarised):
     @property
     def gate_area_um2(self):
         return sum(self.size(device).gate_area_um2 for device in self.devices)
-
-
-@dataclass(frozen=True)
-class Netlisted:
-    """A cell of single devices, sized by role, whose wiring its generators hold"""
-
-    name: str
-    sizes: tuple          # (role, Device) pairs
-    kit: str = KIT
-
-    def kinds(self):
-        return list(self.sizes)
-
-    def size(self, role):
-        for name, device in self.sizes:
-            if name == role:
-                return device
-        raise RecordError(self.name, f"no size is given for {role}")
-
-    @property
-    def gate_area_um2(self):
-        return sum(device.gate_area_um2 for _, device in self.sizes)
-
-
-@dataclass(frozen=True)
-class GateBuffer(Netlisted, Polarised):
-    """Class AB gate buffer of a bank of one polarity
-
-    Two followers hold the reference's drain D at SW, and fold mirrors copy
-    their difference onto the gate line G. A bias copy on G and the trickle
-    into BIAS set the buffer's current, which follows the bank's.
-    """
-
-    polarity: str = "p"
-
-    @property
-    def ports(self):
-        return ["D", "SW", "G", "BIAS", "VDD", "VSS"]
-
-
-@dataclass(frozen=True)
-class InputStage(Netlisted):
-    """Regulated common-gate input stage of a PMOS bank
-
-    An amplifier senses IN and drives the common-gate device's gate VG, which
-    carries the compensation capacitor of the bank. A PMOS mirror takes the
-    bias current out of BIAS and feeds the amplifier and the trickle TRICKLE.
-    """
-
-    capacitor_um: float = 16.0     # side of the square MIM capacitor on VG, drawn in the bank
-
-    @property
-    def ports(self):
-        return ["IN", "D", "VG", "BIAS", "TRICKLE", "VDD", "VSS"]
 
 
 @dataclass(frozen=True)
@@ -344,9 +272,8 @@ class Comparator:
 class Replica:
     """A replica of the comparator's first inverter with its input tied to its output
 
-    SW sits at the inverter's switching point, which a gate buffer takes as the
-    voltage at which to hold its bank's reference drain. The devices are the
-    comparator's first inverter, its starving device and its bias diode.
+    SW sits at the inverter's switching point. The devices are the comparator's
+    first inverter, its starving device and its bias diode.
     """
 
     name: str
@@ -429,9 +356,7 @@ def validate(record):
     # Single devices
     if isinstance(record, Gate) and record.function not in ("inv", "nand2", "and2"):
         raise RecordError(name, f"function must be inv, nand2 or and2, not '{record.function}'")
-    if isinstance(record, (Switch, Gate, Comparator, Replica, Netlisted)):
-        if isinstance(record, GateBuffer) and record.polarity not in ("p", "n"):
-            raise RecordError(name, f"polarity must be 'p' or 'n', not '{record.polarity}'")
+    if isinstance(record, (Switch, Gate, Comparator, Replica)):
         for kind, device in record.kinds():
             validate_device(name, kind, device, centroid=False)
         return record
@@ -441,17 +366,6 @@ def validate(record):
         raise RecordError(name, f"polarity must be 'p' or 'n', not '{record.polarity}'")
     if isinstance(record, Mirror) and (not whole(record.copies) or not 1 <= record.copies <= MAX_COPIES):
         raise RecordError(name, f"copies must be 1 to {MAX_COPIES}, not {record.copies}")
-
-    # Bank options
-    if isinstance(record, Mirror):
-        if record.input_stage and not record.buffer:
-            raise RecordError(name, "an input stage needs the gate buffer, which holds the reference's drain")
-        if record.input_stage and record.polarity != "p":
-            raise RecordError(name, "only a PMOS bank takes an input stage")
-        if record.buffer and record.gate_line:
-            raise RecordError(name, "a buffered bank drives its own gate line, so it takes no gate_line")
-        if record.buffer and record.copies != MAX_COPIES:
-            raise RecordError(name, f"the gate buffer is sized for a bank of {MAX_COPIES} copies, not {record.copies}")
 
     # Device sizes
     for kind, device in record.kinds():
@@ -527,81 +441,9 @@ def comparator_records():
     return [Comparator(name="comparator", **COMPARATOR_SIZES), Replica(name="replica", **replica)]
 
 
-# Input stage sizes, from the input stage study
-STAGE_SIZES = (
-    ("bias", Device(unit_width_um=0.5, unit_length_um=10.0, parallel=4)),
-    ("load", Device(unit_width_um=0.5, unit_length_um=10.0, parallel=2)),
-    ("trickle", Device(unit_width_um=0.5, unit_length_um=10.0)),
-    ("amplifier", Device(unit_width_um=0.15, unit_length_um=10.0, series=4)),
-    ("common gate", Device(unit_width_um=0.15, unit_length_um=10.0)),
-)
-STAGE_CAPACITOR_UM = 16.0
-
-
-def size(width, length, series=1, parallel=1):
-    return Device(unit_width_um=width, unit_length_um=length, series=series, parallel=parallel)
-
-
-# Gate buffer sizes, from the gate buffer study. Both buffers share their
-# followers and level diodes. The NMOS bank's buffer has a second bias
-# mirror, and its own bias copy, fold and output gains. The output stages
-# are smaller than the study's, a total gain of 3 (PMOS) and 6 (NMOS),
-# because the extracted banks kept only 35 to 39 and 47 to 58 degrees with
-# the study's gains of 6 and 8.
-BUFFER_COMMON = (
-    ("upper source", size(1.0, 2.0)), ("upper level", size(0.3, 4.0)), ("lower level", size(0.5, 0.5)),
-    ("top diode", size(1.0, 0.5)), ("nmos follower", size(0.3, 4.0, parallel=2)),
-    ("pmos follower", size(0.5, 0.5, parallel=2)), ("bottom diode", size(0.3, 4.0)),
-)
-BUFFER_SIZES = {
-    "p": (
-        ("bias copy", size(0.2, 10.0, series=6)), ("bias diode", size(0.3, 2.0, parallel=2)), ("feed", size(0.3, 2.0)),
-        ("mirror diode", size(1.0, 2.0)), ("lower sink", size(0.3, 2.0)),
-    ) + BUFFER_COMMON + (
-        ("top copy", size(1.0, 0.5, parallel=3)), ("pmos cascode", size(1.5, 0.3)),
-        ("pull diode", size(0.3, 4.0, parallel=3)), ("bottom copy", size(0.3, 4.0, parallel=3)),
-        ("nmos cascode", size(0.9, 0.3)), ("push diode", size(0.75, 0.5, parallel=3)),
-        ("pull", size(0.3, 4.0, parallel=3)), ("pull cascode", size(0.9, 0.3)),
-        ("push", size(0.75, 0.5, parallel=3)), ("push cascode", size(1.5, 0.3)),
-    ),
-    "n": (
-        ("bias copy", size(0.15, 10.0, series=8)), ("bias diode", size(3.5, 2.0)), ("feed", size(0.3, 2.0)),
-        ("mirror diode", size(0.15, 8.0)), ("second feed", size(0.3, 8.0)), ("second diode", size(1.0, 2.0)),
-        ("lower sink", size(0.3, 8.0)),
-    ) + BUFFER_COMMON + (
-        ("top copy", size(1.0, 0.5, parallel=4)), ("pmos cascode", size(2.0, 0.3)),
-        ("pull diode", size(0.3, 3.0, parallel=4)), ("bottom copy", size(0.3, 4.0, parallel=4)),
-        ("nmos cascode", size(1.2, 0.3)), ("push diode", size(1.0, 1.0, parallel=2)),
-        ("pull", size(0.3, 3.0, parallel=6)), ("pull cascode", size(1.8, 0.3)),
-        ("push", size(1.0, 1.0, parallel=3)), ("push cascode", size(3.0, 0.3)),
-    ),
-}
-
-
-def buffer_records():
-    return [GateBuffer(name=f"gate_buffer_{polarity}", polarity=polarity, sizes=BUFFER_SIZES[polarity])
-            for polarity in ("p", "n")]
-
-
-def stage_records():
-    return [InputStage(name="input_stage", sizes=STAGE_SIZES, capacitor_um=STAGE_CAPACITOR_UM)]
-
-
-def array_records():
-    """The 10-copy arrays of the buffered banks, their gate lines on the pin G"""
-    return [bank.array for bank in buffered_records()]
-
-
-def buffered_records():
-    """The buffered, drain-matched 10-copy banks, the PMOS one behind its input stage"""
-    return [Mirror(name=f"mirror_{polarity}{MAX_COPIES}_buffered", polarity=polarity, copies=MAX_COPIES, buffer=True,
-                   input_stage=polarity == "p", **BANK_SIZES[polarity]) for polarity in ("p", "n")]
-
-
 def library_records():
     """Every cell of the library in build order"""
-    return (mirror_records() + pair_records() + switch_records() + gate_records() + comparator_records()
-            + buffer_records() + stage_records() + array_records() + buffered_records())
+    return mirror_records() + pair_records() + switch_records() + gate_records() + comparator_records()
 
 
 def records_by_name():

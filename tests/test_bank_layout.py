@@ -1,167 +1,127 @@
-"""Buffered bank layout tests"""
+"""Gate line bank layout tests"""
 
 import os
-import re
-import shutil
+import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
-
-import pytest
-
-import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from currentmode import kit, records  # noqa: E402
-from test_bank_schematic import COUNTS, EXPECTED, compare  # noqa: E402
-from test_gates_layout import extract, guard_ring, pins_on_shapes, read_top, run_layout  # noqa: E402
+from currentmode.layout.helpers import LayoutError, pcell_library_loaded  # noqa: E402
+from currentmode.layout.mirror import generate  # noqa: E402
 
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.KIT / "libs.tech" / "klayout"
 BY_NAME = records.records_by_name()
-PARTS = ["gate_buffer_p", "gate_buffer_n", "input_stage", "mirror_p10_array", "mirror_n10_array"]
-BANKS = ["mirror_p10_buffered", "mirror_n10_buffered"]
-CELLS = PARTS + BANKS
 
-# Labels of the parts that must not reach a bank
-PART_LABELS = {"D", "G", "TRICKLE", "VG"}
+# Gate line banks of 10 copies of each polarity and a short one
+BANKS = [replace(BY_NAME[name], name=f"{name}_gate_line", gate_line=True)
+         for name in ("mirror_p10", "mirror_n10", "mirror_n3")]
+NAMES = [bank.name for bank in BANKS]
 
-# Metal layers whose texts name nets, from Metal1 to TopMetal2
-METAL_LAYERS = {8, 10, 30, 50, 67, 126, 134}
+try:
+    import pytest
+    from test_gates_layout import extract, guard_ring, pins_on_shapes, read_top
+    module_fixture = pytest.fixture(scope="module")
+    each_bank = pytest.mark.parametrize("name", NAMES)
+except ModuleNotFoundError:
+    # KLayout's own Python runs this file only to draw the test cells, and has no pytest
+    pytest = None
 
-# Gate counts of the guard ring check, NMOS and PMOS
-GATES = {"gate_buffer_p": (19, 23), "gate_buffer_n": (31, 19), "input_stage": (5, 7)}
+    def module_fixture(function):
+        return function
 
-MIM_SIDE_NM = 16000
-
-
-def expected_pins(name):
-    """Return {port: pin layer}, the rails on Metal1 and every other port on Metal3"""
-    return {port: kit.METAL1_PIN if port in ("VDD", "VSS") else kit.METAL3_PIN for port in BY_NAME[name].ports}
-
-
-def metal_labels(path):
-    """Return (cell, layer, text) of every text on a metal layer, in every cell of the file"""
-    layout, _ = read_top(path)
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer not in METAL_LAYERS:
-            continue
-        for cell in layout.each_cell():
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    found.append((cell.name, (info.layer, info.datatype), shape.text.string))
-    return found
+    def each_bank(function):
+        return function
 
 
-def mim_boxes(path):
-    """Return the flattened MIM shapes of a file as boxes"""
-    layout, top = read_top(path)
-    region = db.Region(top.begin_shapes_rec(layout.layer(*kit.MIM)))
-    region.merge()
-    return [polygon.bbox() for polygon in region.each()]
+# Test cells, drawn under KLayout with the kit's PCells loaded
+
+def main():
+    """Draw every gate line bank into the folder given as -rd out=FOLDER, or write none"""
+    out = Path(globals().get("out", "."))
+    if not pcell_library_loaded():
+        print(f"bank: ERROR the kit's PCell library {kit.PCELL_LIBRARY} is not loaded; set KLAYOUT_PATH to "
+              f"$PDK_ROOT/{kit.KIT}/libs.tech/klayout", flush=True)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    for bank in BANKS:
+        try:
+            path = generate(bank, out)
+        except (records.RecordError, LayoutError) as error:
+            print(f"bank: ERROR {error}", flush=True)
+            return 1
+        print(f"bank: wrote {path}", flush=True)
+    return 0
 
 
-@pytest.fixture(scope="module")
+def draw_cells(out, environment=None):
+    """Draw the gate line banks under KLayout and return the finished process"""
+    if environment is None:
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
+    command = ["klayout", "-zz", "-r", str(Path(__file__).resolve()), "-rd", f"out={out}"]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=300)
+    print(result.stdout + result.stderr)
+    return result
+
+
+@module_fixture
 def gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    print(f"drawing {', '.join(CELLS)} into {out}")
-    result = run_layout(out, CELLS)
+    print(f"drawing {', '.join(NAMES)} into {out}", flush=True)
+    result = draw_cells(out)
     assert result.returncode == 0, result.stdout + result.stderr
-    for name in CELLS:
-        assert re.search(rf"^layout: wrote .*/{name}\.gds, .*[0-9.]+ x [0-9.]+ um$", result.stdout, re.MULTILINE), name
     return out
 
 
-# Drawing and labels
+def by_name(name):
+    return next(bank for bank in BANKS if bank.name == name)
+
+
+# Drawing and pins
 
 
 def test_layouts_are_written(gds):
-    for name in CELLS:
+    for name in NAMES:
         path = gds / f"{name}.gds"
         print(f"{name}: {path.stat().st_size} bytes")
-        assert path.is_file() and path.stat().st_size > 0
         _, top = read_top(path)
         assert top.name == name
     assert not list(gds.glob("*.partial"))
 
 
-@pytest.mark.parametrize("name", CELLS)
+@each_bank
 def test_pins_lie_on_their_pin_shapes(gds, name):
+    bank = by_name(name)
     found = pins_on_shapes(gds / f"{name}.gds")
     print(f"{name} pins: {sorted(found)}")
-    assert found == expected_pins(name)
-    assert set(found) == set(BY_NAME[name].ports)
+    assert found == {port: kit.METAL1_PIN if port == bank.supply else kit.METAL3_PIN for port in bank.ports}
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_no_other_label(gds, name):
-    # The kit's PCells keep their device names on non-metal layers, which name no net
-    found = metal_labels(gds / f"{name}.gds")
-    print(f"{name}: {len(found)} labels on metal layers")
-    assert all(cell == name for cell, _, _ in found), f"labels below the top cell: {found}"
-    texts = sorted(text for _, _, text in found)
-    assert texts == sorted(BY_NAME[name].ports), f"labels {texts}"
+@each_bank
+def test_gate_pin_on_the_top_edge(gds, name):
+    # G leaves at the top edge of the ring, as IN and the copies do
+    layout, top = read_top(gds / f"{name}.gds")
+    boxes = [pin.bbox() for pin in top.shapes(layout.layer(*kit.METAL3_PIN)).each()]
+    pins = {}
+    for shape in top.shapes(layout.layer(*kit.METAL3_TEXT)).each():
+        point = shape.text.trans.disp
+        pins[shape.text.string] = next(pin for pin in boxes if pin.contains(point))
+    print(f"{name}: G pin {pins['G']}, IN pin {pins['IN']}")
+    assert pins["G"].top == pins["IN"].top == top.bbox_per_layer(layout.layer(*kit.ACTIV)).top
+    assert pins["G"].height() == pins["IN"].height()
 
 
-@pytest.mark.parametrize("name", BANKS)
-def test_bank_carries_only_its_ports(gds, name):
-    found = metal_labels(gds / f"{name}.gds")
-    texts = {text for _, _, text in found}
-    print(f"{name}: labels {sorted(texts)}")
-    assert not texts & PART_LABELS, f"part labels left in the bank: {sorted(texts & PART_LABELS)}"
-    assert texts == set(BY_NAME[name].ports)
-    assert len(found) == len(texts)
+# Devices and the gate line
 
 
-def test_label_check_finds_a_part_label(gds, tmp_path):
-    # Put a D label into the buffer's cell of a copy of the bank
-    path = tmp_path / "mirror_n10_buffered.gds"
-    shutil.copy(gds / path.name, path)
-    layout, _ = read_top(path)
-    part = layout.cell("mirror_n10_buffered_buffer")
-    assert part is not None, "the bank holds no buffer cell"
-    part.shapes(layout.layer(*kit.METAL3_TEXT)).insert(db.Text("D", db.Trans(0, 0)))
-    layout.write(str(path))
-    found = metal_labels(path)
-    print(f"labels with a planted D: {[item for item in found if item[2] == 'D']}")
-    assert ("mirror_n10_buffered_buffer", kit.METAL3_TEXT, "D") in found
-
-
-# Guard rings
-
-
-@pytest.mark.parametrize("name", PARTS)
-def test_guard_ring_check_passes(gds, name):
-    result = guard_ring(gds / f"{name}.gds")
-    assert result.returncode == 0
-    assert f"guardring PASS {name}" in result.stdout
-    if name in GATES:
-        nmos, pmos = GATES[name]
-        assert f"NMOS gates: {nmos}\n" in result.stdout and f"PMOS gates: {pmos}\n" in result.stdout
-    else:
-        other = "NMOS" if BY_NAME[name].polarity == "p" else "PMOS"
-        assert f"{other} gates: 0\n" in result.stdout
-
-
-# Devices and wiring
-
-
-@pytest.mark.parametrize("name", list(EXPECTED))
-def test_drawn_devices_and_wiring(gds, name):
-    found = extract(gds / f"{name}.gds")
-    for item in sorted(found, key=str):
-        print(f"{name}: {item}")
-    assert len(found) == COUNTS[name]
-    names = compare(EXPECTED[name], found, set(BY_NAME[name].ports))
-    print(f"{name}: inner nets {names}")
-
-
-@pytest.mark.parametrize("name", ["mirror_p10_array", "mirror_n10_array"])
-def test_array_gate_line(gds, name):
-    record = BY_NAME[name]
-    unit = (record.copy.unit_width_um, record.copy.unit_length_um)
+@each_bank
+def test_gate_line_joins_every_unit(gds, name):
+    bank = by_name(name)
+    unit = (bank.copy.unit_width_um, bank.copy.unit_length_um)
     found = extract(gds / f"{name}.gds")
     units = [item for item in found if item[3:] == unit]
     dummies = [item for item in found if item[3:] != unit]
@@ -169,36 +129,33 @@ def test_array_gate_line(gds, name):
     print(f"{name}: {len(units)} units, {len(dummies)} dummies, {len(on_in)} units on IN")
 
     # Every unit's gate on G, IN only at the reference's drain, the dummies on the rail
-    assert len(units) == sum(record.size(device).units for device in record.devices)
+    assert len(units) == sum(bank.size(device).units for device in bank.devices)
     assert {item[1] for item in units} == {"G"}
-    assert len(on_in) == record.reference.parallel
+    assert len(on_in) == bank.reference.parallel
     assert not [item for item in found if "G" in item[2]]
-    assert all(item[1] == record.supply and item[2] == {record.supply} for item in dummies)
+    assert all(item[1] == bank.supply and item[2] == {bank.supply} for item in dummies)
 
 
-# The capacitor
-
-
-def test_pmos_bank_holds_its_mim(gds):
-    boxes = mim_boxes(gds / "mirror_p10_buffered.gds")
-    print(f"mirror_p10_buffered MIM: {boxes}")
-    assert len(boxes) == 1
-    assert (boxes[0].width(), boxes[0].height()) == (MIM_SIDE_NM, MIM_SIDE_NM)
-
-
-def test_nmos_bank_holds_no_mim(gds):
-    boxes = mim_boxes(gds / "mirror_n10_buffered.gds")
-    print(f"mirror_n10_buffered MIM: {boxes}")
-    assert boxes == []
+@each_bank
+def test_guard_ring_check_passes(gds, name):
+    bank = by_name(name)
+    result = guard_ring(gds / f"{name}.gds")
+    assert result.returncode == 0
+    assert f"guardring PASS {name}" in result.stdout
+    other = "NMOS" if bank.polarity == "p" else "PMOS"
+    assert f"{other} gates: 0\n" in result.stdout
 
 
 # Failures
 
 
-def test_layout_without_klayout_path_fails(tmp_path):
+def test_drawing_without_klayout_path_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    result = run_layout(tmp_path, CELLS, environment)
-    print(f"exit code {result.returncode}")
+    result = draw_cells(tmp_path, environment)
     assert result.returncode != 0
     assert "KLAYOUT_PATH" in result.stdout
     assert not list(tmp_path.glob("*.gds"))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

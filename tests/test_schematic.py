@@ -101,7 +101,7 @@ def test_run_reports_count_and_time(library):
     # Read the closing line
     match = re.search(r"^wrote (\d+) netlists in ([0-9.]+) s$", result.stdout, re.MULTILINE)
     assert match, f"no closing line in:\n{result.stdout}"
-    assert int(match[1]) == len(LIBRARY) == 35
+    assert int(match[1]) == len(LIBRARY) == 28
     assert float(match[2]) < 60.0
 
     # Count files

@@ -428,5 +428,6 @@ def test_mim_plates_reach_their_pins(cells):
     assert bottom.expanded_name() == "MINUS"
     assert plate.expanded_name() == "PLUS"
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -9,8 +9,6 @@ sys.path.insert(0, str(Path(globals().get("__file__", "currentmode/layout/__main
 from currentmode import kit  # noqa: E402
 from currentmode import records as cellrecords  # noqa: E402
 from currentmode.layout.helpers import LayoutError, pcell_library_loaded, write_gds  # noqa: E402
-from currentmode.layout.bank import BankLayout  # noqa: E402
-from currentmode.layout.buffer import BufferLayout, StageLayout  # noqa: E402
 from currentmode.layout.comparator import ComparatorLayout  # noqa: E402
 from currentmode.layout.gates import GateLayout  # noqa: E402
 from currentmode.layout.mirror import MirrorLayout  # noqa: E402
@@ -19,15 +17,7 @@ from currentmode.layout.switch import SwitchLayout  # noqa: E402
 
 # One drawing class a cell family, each planned on construction
 FAMILIES = {cellrecords.Mirror: MirrorLayout, cellrecords.Pair: PairLayout, cellrecords.Switch: SwitchLayout,
-            cellrecords.Gate: GateLayout, cellrecords.Comparator: ComparatorLayout, cellrecords.Replica: ComparatorLayout,
-            cellrecords.GateBuffer: BufferLayout, cellrecords.InputStage: StageLayout}
-
-
-def make_drawing(record):
-    """Return the drawing of one record, a buffered bank drawn with its parts"""
-    if isinstance(record, cellrecords.Mirror) and record.buffer:
-        return BankLayout(record)
-    return FAMILIES[type(record)](record)
+            cellrecords.Gate: GateLayout, cellrecords.Comparator: ComparatorLayout, cellrecords.Replica: ComparatorLayout}
 
 
 # KLayout passes the options as variables, -rd out=FOLDER (default build/gds),
@@ -60,7 +50,7 @@ def main():
                 cellrecords.validate(record)
             except TypeError as error:
                 raise cellrecords.RecordError(record.name, f"unreadable values ({error})") from None
-            drawings[record.name] = make_drawing(record)
+            drawings[record.name] = FAMILIES[type(record)](record)
     except (cellrecords.RecordError, LayoutError) as error:
         print(f"layout: ERROR {error}", flush=True)
         return 1

@@ -8,12 +8,11 @@ import time
 from pathlib import Path
 
 from currentmode import records as library
-from currentmode.schematic import buffer, comparator, gates, mirror, pair, switch
+from currentmode.schematic import comparator, gates, mirror, pair, switch
 
 # One netlist module a cell family
 FAMILIES = {library.Mirror: mirror, library.Pair: pair, library.Switch: switch, library.Gate: gates,
-            library.Comparator: comparator, library.Replica: comparator, library.GateBuffer: buffer,
-            library.InputStage: buffer}
+            library.Comparator: comparator, library.Replica: comparator}
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 

@@ -2,7 +2,6 @@
 
 import hdl21 as h
 
-from currentmode.schematic import bank
 from currentmode.schematic.netlist import add_chains, cell_text, write_text
 
 
@@ -27,8 +26,6 @@ def mirror_module(record):
 
 
 def unit_count(record):
-    if record.buffer:
-        return bank.unit_count(record)
     return sum(record.size(device).units for device in record.devices)
 
 
@@ -44,7 +41,5 @@ def netlist_text(record):
 
 
 def write_netlist(record, folder):
-    """Write folder/CELL.spice, a buffered bank through its own module"""
-    if record.buffer:
-        return bank.write_netlist(record, folder)
+    """Write folder/CELL.spice"""
     return write_text(record.name, folder, netlist_text(record))

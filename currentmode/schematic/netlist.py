@@ -18,7 +18,6 @@ KIT_DEVICES = {kit.NMOS_MODEL: LV_NMOS, kit.PMOS_MODEL: LV_PMOS}
 # m='1' on every instance. The project puts no m on any device, so the
 # post-processing step below takes it off and checks each instance on the way.
 SIZE_LINE = re.compile(r"\+ w='([0-9.]+u)' l='([0-9.]+u)' ng='1' m='1' ")
-CAPACITOR_LINE = re.compile(r"\+ w='([0-9.]+u)' l='([0-9.]+u)' m='1' ")
 
 
 def micro(value_um):
@@ -66,17 +65,14 @@ def cell_text(module, name, expected, header):
     h.netlist(module, buffer, fmt="spice", domain="currentmode")
     lines = buffer.getvalue().splitlines()
 
-    # Take m off every transistor and capacitor
+    # Take m off every transistor
     found = 0
     for index, line in enumerate(lines):
         if line.startswith("+ w="):
-            transistor, capacitor = SIZE_LINE.fullmatch(line), CAPACITOR_LINE.fullmatch(line)
-            if transistor:
-                lines[index] = f"+ w={transistor[1]} l={transistor[2]} ng=1"
-            elif capacitor:
-                lines[index] = f"+ w={capacitor[1]} l={capacitor[2]}"
-            else:
+            match = SIZE_LINE.fullmatch(line)
+            if not match:
                 raise RuntimeError(f"{name}: unexpected size line from the netlister: {line!r}")
+            lines[index] = f"+ w={match[1]} l={match[2]} ng=1"
             found += 1
     if found != expected:
         raise RuntimeError(f"{name}: the netlister wrote {found} devices, not {expected}")

@@ -1,6 +1,6 @@
 # Huimo current-mode primitives
 
-Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim). It is built to carry the asynchronous binary-tree MIN/MAX circuit of "Flexible and Low Power Binary-Tree Current Mode Min/Max Nonlinear Filters Realized in CMOS Technology" (sections 2 and 2.1). Its cells so far are the multi-copy current mirror with its buffered, drain-matched option, the matched pair, the transmission-gate switch, the transresistance comparator and three logic gates for the enables. One input feeds up to ten independent copies, every copy is drawn in common centroid with dummies and a guard ring, and LVS sees each copy as its own device.
+Huimo is a library of current-mode primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim). It is built to carry the asynchronous binary-tree MIN/MAX circuit of "Flexible and Low Power Binary-Tree Current Mode Min/Max Nonlinear Filters Realized in CMOS Technology" (sections 2 and 2.1). Its cells so far are the multi-copy current mirror, the matched pair, the transmission-gate switch, the transresistance comparator and three logic gates for the enables. One input feeds up to ten independent copies, every copy is drawn in common centroid with dummies and a guard ring, and LVS sees each copy as its own device.
 
 ## What you need
 
@@ -19,11 +19,11 @@ Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21,
 
 You build the layouts alone with `make layouts`, which runs `klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds`. You can add `-rd cell=NAME[,NAME]` to build some cells only, or `-rd records=FILE` to build from your own JSON records.
 
-Run `make test` to run the tests, the guard ring check on every layout, the switch's node leakage check (`make check-leakage`) and the comparator's run over corners, crossings and bias on its extracted netlist (`make check-comparator`, which calls `signoff extract`), and the buffered banks' step and loop bench at the corners and crossings (`make bank-step`, which also calls `signoff extract` and writes build/bank_step/bank_step.md). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
+Run `make test` to run the tests, the guard ring check on every layout, the switch's node leakage check (`make check-leakage`) and the comparator's run over corners, crossings and bias on its extracted netlist (`make check-comparator`, which calls `signoff extract`), and the plain 10-copy banks' step, pin and gate line bench at the corners and crossings (`make bank-step`, which also calls `signoff extract` and writes build/bank_step/bank_step.md). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
 
 Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
 
-Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair, switch and comparator datasheets. Run `make crossings` to run the shortest bench of each cell family at the four crossings of the corners and rewrite doc/crossings.md. It stops with an error while a figure misses there, so it is not part of CI.
+Run `make area` after a sign-off run to print the gate area, cell area and gate density of every cell from signoff's figures, and the sum over the tree's banks. Run `make mirror-deck` after you change a mirror record. It rewrites benches/mirror_mc.sp, which measures every copy of the twenty mirrors, and signoff/mirror_copies.toml, the project's rows that hold the copies of mirror_p1 to p9 and mirror_n1 to n9 to the specification's copy limits. Run `make mirror-table` after a sign-off run to write doc/mirror_copies.md, the mean and sigma of every copy of every mirror from that run's figures. Run `make datasheet-plots` after a sign-off run to redraw the plots of the pair, switch, comparator and mirror datasheets. Run `make crossings` to run the shortest bench of each cell family at the four crossings of the corners and rewrite doc/crossings.md. It stops with an error while a figure misses there, so it is not part of CI.
 
 ## Sign-off
 
@@ -40,10 +40,6 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | comparator | transresistance comparator with a MAX/MIN select | doc/comparator.md |
 | replica | replica of the comparator's first inverter, giving its switching point | doc/comparator.md |
 | inv, nand2, and2 | logic gates for the enables | doc/gates.md |
-| mirror_p10_buffered, mirror_n10_buffered | 10-copy banks with their gate buffer, the reference's drain held at SW, the PMOS bank behind its input stage | doc/mirror.md |
-| mirror_p10_array, mirror_n10_array | the banks' arrays, their gate line on its own pin G | doc/mirror.md |
-| gate_buffer_p, gate_buffer_n | class AB gate buffers of the banks | doc/mirror.md |
-| input_stage | regulated common-gate input stage of a PMOS bank | doc/mirror.md |
 
 ## Repository
 
@@ -57,7 +53,7 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
-| benches/ | ngspice testbenches, the per-copy characterisation, the pair histogram, the switch leakage study, the comparator's corner table and plot, the bank step bench, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study, buffer_study) |
-| signoff/ | sign-off configurations, the specification's locked limits, and the pending list |
+| benches/ | ngspice testbenches, the per-copy table, the pair histogram, the switch leakage study, the comparator's corner table and plot, the bank step bench, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study, buffer_study) |
+| signoff/ | sign-off configurations, the specification's locked limits, the project's per-copy rows and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheets (doc/mirror.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the crossings report (doc/crossings.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
+| doc/ | datasheets (doc/mirror.md with doc/mirror_copies.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the crossings report (doc/crossings.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |

@@ -28,4 +28,4 @@ The study ran these decks at typ, slow, fast, ss -40 C and ff 125 C at 1.08 V.
 | input stage loop with 0.5 pF | 48.3 degrees at fast and 10 nA | 60 degrees |
 | start-up from a 10 us supply ramp | copies within 5 % after 70 to 80 us | 20 us |
 
-The drain matching meets its budget. The buffer is stable but misses the settling budget by a factor of 3 to 20, because its crossover is only its current gain times the plain line's gm/C. By that scaling it needs about 3 to 4 times the bank current, or a gate line of a quarter of today's capacitance. The input stage loses regulation at ff 125 C, where its amplifier's gate voltage falls near zero, and the start-up is slow because the coupling capacitors recharge through nA diodes. These stay open under unbuilt:buffer_option, unbuilt:input_stage, unbuilt:bank_step and unbuilt:startup.
+The drain matching meets its budget. The buffer is stable but misses the settling budget by a factor of 3 to 20, because its crossover is only its current gain times the plain line's gm/C. By that scaling it needs about 3 to 4 times the bank current, or a gate line of a quarter of today's capacitance. The input stage loses regulation at ff 125 C, where its amplifier's gate voltage falls near zero, and the start-up is slow because the coupling capacitors recharge through nA diodes. The gate buffer and the input stage were later drawn from the gate buffer and input stage studies and then set aside by the third round of Design review of the tree plan, and the start-up question stays open under unbuilt:startup.

@@ -285,3 +285,7 @@ At ff 125 C and 1.08 V the buffers draw 434 to 586 nA (PMOS) and 306 to 594 nA (
 ## Not covered
 
 The decks run the trickle at 1 nA only, so the spread of the bias trickle is not covered. They do not cover mismatch at other input currents than 25 nA, the input stage beyond its common-gate device, start-up from a supply ramp, or layout and its parasitic capacitance. The switching point, the copies' drains and the input current come from ideal sources.
+
+## Outcome
+
+The gate buffers of this study were drawn, with smaller output stages, as the library cells gate_buffer_p and gate_buffer_n, which passed DRC, LVS and extraction in the buffered 10-copy banks at commit 34e283c. The third round of Design review of the tree plan set the class AB gate buffer and the regulated input stage aside, and the cells left the library. You rebuild them and their bank step bench from that commit with `make` and `make bank-step`. The drawn banks' figures stand in the Design review table, rows 23 to 25.

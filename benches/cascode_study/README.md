@@ -176,4 +176,4 @@ The cascode therefore fixes the drain voltage but not the gate current of the di
 
 ## What this study does not cover
 
-This study has no mismatch run, no step response and no layout, so it gives no random error, settling time or area for the cascoded banks. The cascode option is not drawn as a library cell, and unbuilt:cascode_option stays open in signoff/pending.
+This study has no mismatch run, no step response and no layout, so it gives no random error, settling time or area for the cascoded banks. The cascode option is not drawn as a library cell. The plan set it aside for the gate current of the bank's devices at ff 125 C (Current-mode MIN/MAX tree on IHP SG13G2, section Inputs and banks), so it no longer stands in the pending list.

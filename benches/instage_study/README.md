@@ -135,3 +135,7 @@ With 2.7 nA of bias the stage's output current takes 0.16 to 0.25 us from 15 to 
 ## Limits of the study
 
 The study covers the schematic only, without mismatch, layout parasitics or start-up from a supply ramp. The pin voltage follows the NMOS threshold. It is 0.057 to 0.063 V at ff 125 C, 1.08 V with the nominal bias and 0.023 to 0.032 V with 0.54 times the bias, where the loop keeps only 12.1 dB of gain at 10 nA, the pin falls by 9.9 mV from 10 to 200 nA, and whatever drives the pin has little headroom. With 0.54 times the bias the pin at ss -40 C, 1.08 V and 200 nA stands at 0.299 V. The 15 to 35 nA step with 0.5 pF takes 2.04 to 5.69 us against the plan's 0.3 us line, because the common-gate device gives only 0.29 to 0.47 uS at 25 nA where three time constants in 0.3 us with 0.5 pF need about 5 uS.
+
+## Outcome
+
+The input stage of this study was drawn as the library cell input_stage, which passed DRC, LVS and extraction in the buffered 10-copy banks at commit 34e283c. The third round of Design review of the tree plan set the class AB gate buffer and the regulated input stage aside, and the cells left the library. You rebuild them and their bank step bench from that commit with `make` and `make bank-step`. The drawn banks' figures stand in the Design review table, rows 23 to 25.
