@@ -1,6 +1,5 @@
-"""Bank step bench tests"""
+"""Plain bank step bench tests"""
 
-import cmath
 import math
 import sys
 import threading
@@ -16,11 +15,12 @@ from bank_step import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "bank_step"
 EDGE = bank_step.EDGE_S
+STOP = bank_step.STOP_S
 
 
 # Helpers
 
-GRID = [0.0, EDGE, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 31e-6]
+GRID = [0.0, EDGE, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, STOP]
 
 
 def ramp(end_time, final=35e-9, start=15e-9):
@@ -32,34 +32,15 @@ def ramp(end_time, final=35e-9, start=15e-9):
 
 def bump(overshoot, final=26e-9, start=25e-9):
     """A copy that passes its final current by a share of the step at 2 us and rests at final from 3 us"""
-    return [0.0, EDGE, 2e-6, 3e-6, 31e-6], [start, start, final + (final - start) * overshoot, final, final]
+    return [0.0, EDGE, 2e-6, 3e-6, STOP], [start, start, final + (final - start) * overshoot, final, final]
 
 
-def two_pole(frequency, gain=1000.0, first=100.0, second=200e3, turn=0.0):
-    s = 2j * math.pi * frequency
-    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second))) * cmath.exp(1j * math.radians(turn))
+def figure(kind, value, condition="typ", case="case", bank="pmos"):
+    return bank_step.Figure(bank, condition, case, kind, value, "")
 
 
-def sweep(turn=0.0, start=10.0, points=161, gain=1000.0):
-    frequencies = [start * 10 ** (index / 20) for index in range(points)]
-    values = [two_pole(frequency, gain, turn=turn) for frequency in frequencies]
-    return frequencies, [value.real for value in values], [value.imag for value in values]
-
-
-def exact_margin(gain=1000.0, first=100.0, second=200e3):
-    """Phase margin of the two-pole loop, its crossover found by bisection"""
-    low, high = first, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(two_pole(middle, gain, first, second)) > 1:
-            low = middle
-        else:
-            high = middle
-    return 180 - math.degrees(math.atan(low / first)) - math.degrees(math.atan(low / second))
-
-
-def figure(kind, value, condition="typ", case="case"):
-    return bank_step.Figure("pmos", condition, case, kind, value, "")
+def condition(name):
+    return {condition.name: condition for condition in bank_step.all_conditions()}[name]
 
 
 # Settling, slowest copy and last entry into 5 %
@@ -69,9 +50,9 @@ def test_fixture_step_settles_on_slowest_copy():
     measured = bank_step.settling(times, currents, [35e-9] * 10)
     print(f"step_settled.txt: {measured.us:.3f} us, copy {measured.copy}")
 
-    # Copy 10 has the longest time constant, 1 us, and enters 5 % after 1 us times ln(20 / 1.75)
+    # Copy 10 has the longest time constant, 10 us, and enters 5 % after 10 us times ln(20 / 1.75)
     assert measured.copy == 10
-    assert measured.us == pytest.approx(math.log(20 / 1.75), abs=0.05)
+    assert measured.us == pytest.approx(10 * math.log(20 / 1.75), rel=0.01)
 
 
 def test_sink_fixture_reads_in_the_direction_of_flow():
@@ -80,7 +61,8 @@ def test_sink_fixture_reads_in_the_direction_of_flow():
 
 
 def test_last_entry_interpolates_the_band_edge():
-    times, values = [0.0, EDGE, 2e-6, 3e-6, 31e-6], [15e-9, 15e-9, 30e-9, 35e-9, 35e-9]
+    times, values = [0.0, EDGE, 2e-6, 3e-6, STOP], [15e-9, 15e-9, 30e-9, 35e-9, 35e-9]
+
     # The error falls from 1/7 at 2 us to 0 at 3 us, and passes 0.05 at 2.65 us
     assert bank_step.last_entry(times, values, 35e-9) == pytest.approx(2e-6 + (1 / 7 - 0.05) / (1 / 7) * 1e-6)
 
@@ -96,7 +78,7 @@ def test_copy_ending_just_inside_or_outside_the_band(miss, settled):
 
 
 def test_late_overshoot_counts_as_last_entry():
-    times = [0.0, EDGE, 2e-6, 10e-6, 11e-6, 31e-6]
+    times = [0.0, EDGE, 2e-6, 10e-6, 11e-6, STOP]
     values = [15e-9, 15e-9, 35e-9, 35e-9 * 1.06, 35e-9, 35e-9]
     assert bank_step.last_entry(times, values, 35e-9) > 10e-6
 
@@ -106,39 +88,57 @@ def test_slowest_copy_in_both_orders(order):
     waves = [ramp(end) for end in order]
     times = waves[0][0]
     measured = bank_step.settling(times, [wave[1] for wave in waves], [35e-9, 35e-9])
+    print(f"ends {order}: copy {measured.copy}, {measured.us:.3f} us")
     assert measured.copy == 1 + order.index(4e-6)
     assert measured.seconds == pytest.approx(bank_step.last_entry(times, ramp(4e-6)[1], 35e-9) - EDGE)
+
+
+def test_slowest_copy_on_a_tie_is_the_first():
+    # Copies 2 and 3 tie as the slowest, as the identical copies of an extracted bank do
+    waves = [ramp(2e-6), ramp(4e-6), ramp(4e-6)]
+    measured = bank_step.settling(GRID, [wave[1] for wave in waves], [35e-9] * 3)
+    assert measured.copy == 2
 
 
 def test_copy_that_never_settles_is_infinite_and_missed():
     times, values = ramp(3e-6)
     values[-1] = 40e-9
     measured = bank_step.settling(times, [ramp(3e-6)[1], values], [35e-9, 35e-9])
+    found = figure("settling", measured.us)
+    print(f"not settled: {bank_step.shown(measured.us)}, {found.result}")
     assert math.isinf(measured.us) and measured.copy == 2
-    assert figure("settling", measured.us).result == "missed"
-    assert "not settled" in bank_step.shown(measured.us)
+    assert found.result == "missed" and found.target == "settles within the run"
+    assert bank_step.shown(measured.us) == f"over {(STOP - EDGE) * 1e6:g} (not settled)"
 
 
 def test_copy_that_never_moves_fails():
-    times = [0.0, EDGE, 31e-6]
+    times = [0.0, EDGE, STOP]
     with pytest.raises(BenchError, match="never left the band"):
         bank_step.last_entry(times, [35e-9, 35e-9, 35e-9], 35e-9)
 
 
+def test_final_current_of_zero_fails():
+    times, values = ramp(3e-6)
+    with pytest.raises(BenchError, match="no relative band"):
+        bank_step.last_entry(times, values, 0.0)
+
+
 def test_copy_count_must_match_finals():
     times, values = ramp(3e-6)
-    with pytest.raises(BenchError, match="final currents"):
+    with pytest.raises(BenchError, match="1 copy waveforms against 2 final currents"):
         bank_step.settling(times, [values], [35e-9, 35e-9])
-    with pytest.raises(BenchError, match="samples"):
+    with pytest.raises(BenchError, match="holds 9 samples against 10 times"):
         bank_step.settling(times, [values[:-1]], [35e-9])
 
 
+# Waveforms and logs
+
 @pytest.mark.parametrize("case,message", [
     ("step_missing.txt", "no waveform"),
-    ("step_garbled.txt", "not a number"),
-    ("step_short_row.txt", "holds 10 numbers"),
-    ("step_truncated.txt", "spans"),
-    ("loop_two_pole.txt", "holds columns"),
+    ("step_garbled.txt", "line 31 reads 'nanish', which is not a number"),
+    ("step_short_row.txt", "line 41 holds 10 numbers, not 11"),
+    ("step_truncated.txt", "spans 0 to 5e-05 s"),
+    ("step_wrong_column.txt", "holds columns .* v\\(in\\), not a scale and"),
 ])
 def test_missing_or_garbled_step_waveform_fails(case, message):
     with pytest.raises(BenchError, match=message):
@@ -150,7 +150,28 @@ def test_step_waveform_whose_time_does_not_rise_fails(tmp_path):
     lines[5], lines[6] = lines[6], lines[5]
     path = tmp_path / "swapped.txt"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(BenchError, match="does not rise"):
+    with pytest.raises(BenchError, match="the time column does not rise"):
+        bank_step.read_step(path, 1.0)
+
+
+def test_empty_or_one_row_waveform_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("\n")
+    with pytest.raises(BenchError, match="is empty"):
+        bank_step.read_step(path, 1.0)
+    path.write_text("\n".join((CASES / "step_settled.txt").read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(BenchError, match="holds 1 rows, fewer than 2"):
+        bank_step.read_step(path, 1.0)
+
+
+def test_infinite_value_in_a_waveform_fails(tmp_path):
+    lines = (CASES / "step_settled.txt").read_text().splitlines()
+    words = lines[10].split()
+    words[2] = "inf"
+    lines[10] = " ".join(words)
+    path = tmp_path / "infinite.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="line 11 reads inf, which is not a finite number"):
         bank_step.read_step(path, 1.0)
 
 
@@ -160,8 +181,8 @@ def test_finals_read_from_the_log():
 
 @pytest.mark.parametrize("case,message", [
     ("step_log_missing.txt", "no value for case1_final7"),
-    ("step_log_garbled.txt", "not a number"),
-    ("step_log_error.txt", "ngspice reported"),
+    ("step_log_garbled.txt", "case1_final4 reads '3.5.0E-08', which is not a number"),
+    ("step_log_error.txt", "ngspice reported: Error: no such vector"),
 ])
 def test_missing_or_garbled_final_fails(case, message):
     with pytest.raises(BenchError, match=message):
@@ -169,94 +190,63 @@ def test_missing_or_garbled_final_fails(case, message):
 
 
 def test_final_flowing_the_wrong_way_fails():
-    with pytest.raises(BenchError, match="wrong way"):
+    with pytest.raises(BenchError, match="flows the wrong way"):
         bank_step.read_finals((CASES / "step_log.txt").read_text(), 1, -1.0)
 
 
-# Phase margin and wrong sign
-
-def test_fixture_loop_margin_matches_the_two_pole_loop():
-    margin = bank_step.read_loop(CASES / "loop_two_pole.txt")
-    print(f"loop_two_pole.txt: {margin}, exact {exact_margin():.3f}")
-    assert margin.margin_deg == pytest.approx(exact_margin(), abs=0.3)
-    assert margin.gain_db == pytest.approx(20 * math.log10(abs(two_pole(10.0))), abs=1e-6)
-
-
-def test_margin_at_twice_and_half_the_gain():
-    for factor in (2.0, 0.5):
-        margin = bank_step.read_loop(CASES / "loop_two_pole.txt", factor)
-        assert margin.margin_deg == pytest.approx(exact_margin(1000.0 * factor), abs=0.3)
+def test_operating_points_read_from_the_log():
+    results = bank_step.read_dc((CASES / "dc_log.txt").read_text())
+    for case, (volts, worst) in results.items():
+        print(f"{case.label}: IN {volts} V, worst copy {worst}")
+    assert list(results) == [bank_step.DcCase(current) for current in bank_step.DC_NA]
+    assert results[bank_step.DcCase(10.0)] == (pytest.approx(0.226), (pytest.approx(0.06), 10))
+    assert results[bank_step.DcCase(25.0)] == (pytest.approx(0.299), (pytest.approx(-0.31), 4))
+    assert results[bank_step.DcCase(100.0)] == (pytest.approx(0.468), (pytest.approx(0.42), 9))
 
 
-@pytest.mark.parametrize("phase,fails", [(-0.1, False), (0.1, True), (-179.9, False), (179.9, True)])
-def test_wrong_sign_just_inside_and_outside(phase, fails):
-    # Turn the loop so that its wrapped phase at the crossing is the one asked for
-    crossing = exact_margin() - 180
-    frequencies, real, imaginary = sweep(phase - crossing)
-    if fails:
-        with pytest.raises(BenchError, match="wrong sign"):
-            bank_step.loop_margin(frequencies, real, imaginary)
-    else:
-        assert bank_step.loop_margin(frequencies, real, imaginary).margin_deg == pytest.approx(180 + phase, abs=0.3)
-
-
-def test_phase_near_minus_180_at_the_start_still_reads_its_margin():
-    # A low extra pole pair turns the start near -180 degrees, as the bias copy's loop can
-    frequencies, real, imaginary = sweep()
-    extra = [1e4 * (1 + 1j * frequency / 50.0) ** 2 / (1 + 1j * frequency / 0.5) ** 2 for frequency in frequencies]
-    turned = [complex(re, im) * factor for re, im, factor in zip(real, imaginary, extra)]
-    margin = bank_step.loop_margin(frequencies, [value.real for value in turned], [value.imag for value in turned])
-    print(f"start phase {margin.sign_phase_deg:.1f} degrees, margin {margin.margin_deg:.1f} degrees")
-    assert margin.sign_phase_deg < -120
-    assert margin.margin_deg == pytest.approx(exact_margin(), abs=1.0)
-
-
-def test_fixture_loop_of_the_wrong_sign_fails():
-    with pytest.raises(BenchError, match="wrong sign"):
-        bank_step.read_loop(CASES / "loop_wrong_sign.txt")
-
-
-def test_loop_below_unity_fails():
-    frequencies, real, imaginary = sweep(gain=0.9)
-    with pytest.raises(BenchError, match="no unity crossing"):
-        bank_step.loop_margin(frequencies, real, imaginary)
-
-
-def test_loop_above_unity_to_the_end_fails():
-    frequencies, real, imaginary = sweep(points=40)
-    with pytest.raises(BenchError, match="stays above unity"):
-        bank_step.loop_margin(frequencies, real, imaginary)
-
-
-@pytest.mark.parametrize("case,message", [
-    ("loop_late_start.txt", "not 10 Hz"),
-    ("loop_wrong_column.txt", "holds columns"),
-    ("loop_missing.txt", "no waveform"),
-    ("step_settled.txt", "holds columns"),
+@pytest.mark.parametrize("change,message", [
+    (("dc2_copy3_na = 0.103\n", ""), "no value for dc2_copy3_na"),
+    (("dc1_in_v = 0.226", "dc1_in_v = 0.2.26"), "dc1_in_v reads '0.2.26', which is not a number"),
+    (("dc3_in_v = 0.468", "dc3_in_v = nan"), "dc3_in_v reads nan, which is not a finite number"),
+    (("Note:", "Error: singular matrix\nNote:"), "ngspice reported: Error: singular matrix"),
 ])
-def test_missing_or_garbled_loop_waveform_fails(case, message):
+def test_missing_or_garbled_operating_point_fails(change, message):
+    text = (CASES / "dc_log.txt").read_text()
+    assert change[0] in text
     with pytest.raises(BenchError, match=message):
-        bank_step.read_loop(CASES / case)
+        bank_step.read_dc(text.replace(*change))
 
 
-def test_empty_loop_fails():
-    with pytest.raises(BenchError, match="empty"):
-        bank_step.loop_margin([], [], [])
+# Worst copy error
+
+@pytest.mark.parametrize("errors,picked", [
+    ([0.1, -0.25, 0.2] + [0.0] * 7, (-0.25, 2)),
+    ([0.1, 0.2, -0.25] + [0.0] * 7, (-0.25, 3)),
+    ([0.3] + [0.0] * 8 + [-0.31], (-0.31, 10)),
+    ([-0.31] + [0.0] * 8 + [0.3], (-0.31, 1)),
+])
+def test_worst_copy_in_both_orders(errors, picked):
+    print(f"errors {errors}: worst {picked}")
+    assert bank_step.worst_copy(errors) == picked
 
 
-# Overshoot and its cross-check
+@pytest.mark.parametrize("errors,picked", [
+    ([0.1, 0.25, -0.25] + [0.0] * 7, (0.25, 2)),
+    ([0.1, -0.25, 0.25] + [0.0] * 7, (-0.25, 2)),
+    ([0.302] * 10, (0.302, 1)),
+])
+def test_worst_copy_on_a_tie_is_the_first(errors, picked):
+    assert bank_step.worst_copy(errors) == picked
 
-def test_second_order_overshoot():
-    # Damping 1/sqrt(2) gives 65.5 degrees and 4.32 % overshoot
-    assert bank_step.second_order_overshoot(bank_step.second_order_margin(1 / math.sqrt(2))) == pytest.approx(4.32, abs=0.01)
-    assert bank_step.second_order_overshoot(80.0) == 0.0
+
+def test_worst_copy_of_missing_or_garbled_errors_fails():
+    with pytest.raises(BenchError, match="9 copy errors, not 10"):
+        bank_step.worst_copy([0.0] * 9)
+    with pytest.raises(BenchError, match="copy 10 has no finite error"):
+        bank_step.worst_copy([0.0] * 9 + [float("nan")])
 
 
-@pytest.mark.parametrize("margin", [0.0, -118.0, 90.0, 242.0])
-def test_margin_outside_the_second_order_range_fails(margin):
-    with pytest.raises(BenchError, match="no phase margin"):
-        bank_step.second_order_overshoot(margin)
-
+# Overshoot
 
 @pytest.mark.parametrize("order", [(0.02, 0.06), (0.06, 0.02)])
 def test_largest_overshoot_in_both_orders(order):
@@ -266,135 +256,156 @@ def test_largest_overshoot_in_both_orders(order):
     assert found.percent == pytest.approx(6.0)
 
 
+def test_largest_overshoot_on_a_tie_is_the_first():
+    waves = [bump(0.02), bump(0.06), bump(0.06)]
+    found = bank_step.overshoot(waves[0][0], [wave[1] for wave in waves], [26e-9] * 3, 1e-9)
+    assert found.copy == 2 and found.percent == pytest.approx(6.0)
+
+
+def test_copy_that_never_passes_its_final_reads_negative():
+    times = [0.0, EDGE, 2e-6, 3e-6, STOP]
+    values = [25e-9, 25e-9, 25.9e-9, 25.99e-9, 25.99e-9]
+    found = bank_step.overshoot(times, [values], [26e-9], 1e-9)
+    print(f"first-order copy: {found.percent:.3f} %")
+    assert found.percent == pytest.approx(-1.0)
+
+
 def test_overshoot_of_the_wrong_sign_fails():
     times, values = bump(0.02)
-    with pytest.raises(BenchError, match="moves"):
+    with pytest.raises(BenchError, match="copy 1 moves -1.000 nA on a 1.000 nA step"):
         bank_step.overshoot(times, [[-value for value in values]], [-26e-9], 1e-9)
 
 
 def test_overshoot_not_ending_on_its_step_fails():
     times, values = bump(0.02)
     values[-1] = 26.06e-9
-    with pytest.raises(BenchError, match="ends outside"):
+    with pytest.raises(BenchError, match="copy 1 ends outside 5 % of its step"):
         bank_step.overshoot(times, [values], [26e-9], 1e-9)
 
 
-@pytest.mark.parametrize("offset,agrees", [(3.49, True), (3.51, False), (-3.49, True), (-3.51, False)])
-def test_cross_check_just_inside_and_outside_the_tolerance(offset, agrees):
-    predicted = bank_step.second_order_overshoot(62.0)
-    check = bank_step.cross_check(predicted + offset, 62.0, 48.0, 74.0)
-    print(f"offset {offset}: {check}")
-    assert check.agrees == agrees
-    assert (check.result == "passed") == agrees
+def test_overshoot_copy_count_must_match_finals():
+    times, values = bump(0.02)
+    with pytest.raises(BenchError, match="1 copy waveforms against 2 final currents"):
+        bank_step.overshoot(times, [values], [26e-9, 26e-9], 1e-9)
+    with pytest.raises(BenchError, match="holds 4 samples against 5 times"):
+        bank_step.overshoot(times, [values[:-1]], [26e-9], 1e-9)
 
 
-def test_factor_two_in_gain_is_caught():
-    # The study's PMOS loop at typ, 62.1 degrees and 4.8 % overshoot, measured at twice and half the gain
-    assert bank_step.cross_check(4.8, 62.1, 48.2, 73.9).result == "passed"
-    assert not bank_step.cross_check(4.8, 48.2, 35.0, 62.1).agrees
-    assert not bank_step.cross_check(4.8, 73.9, 62.1, 82.0).agrees
+# Verdicts
 
-
-def test_blind_cross_check_fails():
-    # Near 75 degrees half the gain predicts no overshoot, within the tolerance of the measured 1 %
-    check = bank_step.cross_check(1.0, 75.0, 66.0, 82.0)
-    assert check.agrees and not check.sharp
-    assert check.result.startswith("failed, blind")
-
-
-# Verdicts and tables
-
-@pytest.mark.parametrize("kind,value,met", [
-    ("settling", 0.799, True), ("settling", 0.801, False),
-    ("margin", 60.01, True), ("margin", 59.99, False),
+@pytest.mark.parametrize("case,value,met", [
+    ("200 nA", 0.301, True), ("200 nA", 0.3, True), ("200 nA", 0.299, False), ("25 nA", 0.05, True),
 ])
-def test_figure_just_inside_and_outside_its_target(kind, value, met):
-    assert figure(kind, value).met == met
-    assert figure(kind, value).result == ("met" if met else "missed")
+def test_pin_floor_holds_only_at_its_case(case, value, met):
+    found = figure("pin", value, "ss_cold", case)
+    print(f"pin {value} V at ss_cold, {case}: {found.result} against {found.target}")
+    assert found.met == met
+    assert found.result == ("printed" if case == "25 nA" else "met" if met else "missed")
+
+
+def test_pin_floor_holds_only_at_ss_cold():
+    assert figure("pin", 0.05, "ff_hot", "200 nA").result == "printed"
 
 
 @pytest.mark.parametrize("condition,case,value,met", [
-    ("ss_cold", "200 nA", 0.301, True), ("ss_cold", "200 nA", 0.299, False),
-    ("ss_cold", "25 nA", 0.05, True), ("ff_hot", "200 nA", 0.05, True),
+    ("ff_hot", "10 nA", 0.101, True), ("ff_hot", "10 nA", 0.1, True), ("ff_hot", "10 nA", 0.099, False),
+    ("typ", "10 nA", 0.05, True), ("ff_hot", "25 nA", 0.05, True),
 ])
-def test_pin_floor_holds_only_at_its_case(condition, case, value, met):
-    found = bank_step.Figure("pmos", condition, case, "pin", value, "")
-    print(f"pin {value} V at {condition}, {case}: {found.result} against {found.target}")
+def test_gate_floor_holds_only_at_its_case(condition, case, value, met):
+    found = figure("gate", value, condition, case, bank="nmos")
+    print(f"gate {value} V at {condition}, {case}: {found.result} against {found.target}")
     assert found.met == met
 
 
-@pytest.mark.parametrize("case,value,met", [("100 nA", 99.9, True), ("100 nA", 100.1, False), ("200 nA", 150.0, True)])
-def test_overhead_limit_holds_at_100_na(case, value, met):
-    found = bank_step.Figure("pmos", "typ", case, "overhead", value, "")
-    print(f"overhead {value} nA at {case}: {found.result} against {found.target}")
+@pytest.mark.parametrize("case,value,met", [
+    ("25 nA", 0.299, True), ("25 nA", -0.299, True), ("25 nA", 0.3, True), ("25 nA", -0.3, True),
+    ("25 nA", 0.301, False), ("25 nA", -0.301, False),
+    ("200 nA", 2.0, True),
+])
+def test_copy_error_limit_holds_at_25_na(case, value, met):
+    found = figure("copy", value, "slow", case, bank="nmos")
+    print(f"copy error {value} nA at {case}: {found.result} against {found.target}")
     assert found.met == met
 
 
-@pytest.mark.parametrize("value,met", [(49.9, True), (50.1, False), (-49.9, True), (-50.1, False)])
-def test_drain_within_its_limit_both_ways(value, met):
-    assert bank_step.Figure("nmos", "typ", "25 nA", "drain", value, "").met == met
-
-
-def test_step_deck_reads_pin_and_drain():
-    typ = bank_step.all_conditions()[0]
-    pmos, nmos = bank_step.BANKS["pmos"], bank_step.BANKS["nmos"]
-    step = bank_step.step_deck(pmos, typ, "/x/a.spice", bank_step.step_cases("typ", pmos))
-    assert "let dc3_drain_mv = (v(xbank.d) - v(sw)) * 1000" in step and "let dc1_pin_v = v(in)" in step
-    assert "let dc3_overhead_na = (-i(vdd) - 100e-9 - i(vout1)" in step
-    step = bank_step.step_deck(nmos, typ, "/x/a.spice", bank_step.step_cases("typ", nmos))
-    assert "let dc2_drain_mv = (v(in) - v(sw)) * 1000" in step
-    assert "let dc1_overhead_na = (-i(vdd) - 10e-9) * 1e9" in step
-
-
-@pytest.mark.parametrize("value,met", [(0.499, True), (0.501, False)])
-def test_nmos_bank_settles_against_the_bank_line(value, met):
-    # The NMOS bank has no pin and takes the plan's 0.5 us for a bank
-    found = bank_step.Figure("nmos", "typ", "case", "settling", value, "")
-    print(f"nmos settling {value} us: {found.result} against {found.target}")
-    assert found.met == met and found.target == "at most 0.5 us"
+@pytest.mark.parametrize("kind,value", [("settling", 45.0), ("overshoot", 12.0), ("overshoot", -0.2)])
+def test_settling_and_overshoot_are_printed(kind, value):
+    found = figure(kind, value)
+    assert found.met and found.result == "printed"
 
 
 @pytest.mark.parametrize("kind,values,picked", [
-    ("settling", (0.7, 2.1), 2.1), ("settling", (2.1, 0.7), 2.1),
-    ("margin", (58.0, 66.0), 58.0), ("margin", (66.0, 58.0), 58.0),
+    ("settling", (13.3, 33.7), 1), ("settling", (33.7, 13.3), 0),
+    ("overshoot", (-0.1, 0.4), 1), ("overshoot", (0.4, -0.1), 0),
+    ("settling", (13.3, math.inf), 1), ("settling", (math.inf, 13.3), 0),
 ])
 def test_worst_in_both_orders(kind, values, picked):
     figures = [figure(kind, value, case=f"case {index}") for index, value in enumerate(values)]
-    assert bank_step.worst(figures, kind).value == picked
+    assert bank_step.worst(figures, kind).case == f"case {picked}"
+
+
+def test_worst_on_a_tie_is_the_first():
+    figures = [figure("settling", value, case=f"case {index}") for index, value in enumerate((5.0, 33.7, 33.7))]
+    assert bank_step.worst(figures, "settling").case == "case 1"
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(BenchError, match="no margin"):
-        bank_step.worst([figure("settling", 1.0)], "margin")
+    with pytest.raises(BenchError, match="no overshoot figure"):
+        bank_step.worst([figure("settling", 1.0)], "overshoot")
 
+
+# Tables and collection
 
 def test_table_reports_misses_and_failures():
-    figures = [figure("settling", 0.5), figure("settling", 2.0, case="slow case"), figure("margin", 59.0)]
-    checks = [("pmos", bank_step.cross_check(4.8, 62.1, 48.2, 73.9))]
-    text = bank_step.document_text("command", bank_step.all_conditions()[:1], figures, checks,
+    figures = [figure("settling", 13.3), figure("settling", math.inf, case="slow case"),
+               figure("copy", 0.302, "slow", "25 nA", bank="nmos")]
+    text = bank_step.document_text("command", bank_step.all_conditions()[:1], figures,
                                    ["step of the nmos bank at typ: no waveform"], 60.0, 2)
     print(text)
-    assert "| pmos | typ | slow case | 2.000 | " in text and "| missed |" in text
-    assert "- pmos, typ, slow case: settling 2.000 against at most 0.8 us." in text
-    assert "## Failed runs and checks" in text and "no waveform" in text
+    assert text.startswith("# Plain bank step\n")
+    assert "| pmos | typ | slow case | over 70 (not settled) | " in text and "| missed |" in text
+    assert "- nmos, slow, 25 nA: copy 0.302 against within 0.3 nA." in text
+    assert "## Failed runs" in text and "no waveform" in text
 
 
-def test_failed_run_and_missing_cross_check_are_failures():
-    conditions = {condition.name: condition for condition in bank_step.all_conditions()}
-    task = bank_step.Task("step", bank_step.BANKS["pmos"], conditions["typ"])
-    figures, checks, traces, failures = bank_step.collect([task], {task: BenchError("no waveform")})
-    assert not figures and not checks
-    assert any("no waveform" in failure for failure in failures)
-    assert any("cross-check of the pmos bank" in failure for failure in failures)
+def test_collect_turns_results_into_figures():
+    task = bank_step.Task(bank_step.BANKS["pmos"], condition("typ"))
+    trace = ([0.0, STOP], [15e-9, 35e-9], 3)
+    outcome = {
+        bank_step.DcCase(200.0): (0.651, (-0.663, 2)),
+        bank_step.StepCase(15.0, 35.0, 0.0): (bank_step.Settling(13.3e-6, 3), trace),
+        bank_step.StepCase(15.0, 35.0, 0.5): (bank_step.Settling(15.8e-6, 1), trace),
+        bank_step.StepCase(25.0, 26.0, 0.0): bank_step.Overshoot(0.004, 1),
+    }
+    figures, traces, failures = bank_step.collect([task], {task: outcome})
+    print("\n".join(f"{found.kind} {found.case} {found.value} {found.detail}" for found in figures))
+    assert [found.kind for found in figures] == ["pin", "copy", "settling", "settling", "overshoot"]
+    assert figures[1].detail == "copy 2" and figures[2].value == pytest.approx(13.3)
+    assert traces == {"typ": trace} and not failures
+
+
+def test_nmos_bank_reads_its_in_as_the_gate_line():
+    task = bank_step.Task(bank_step.BANKS["nmos"], condition("ff_hot"))
+    figures, _, _ = bank_step.collect([task], {task: {bank_step.DcCase(10.0): (0.147, (0.25, 1))}})
+    assert figures[0].kind == "gate" and figures[0].target == "at least 0.1 V"
+
+
+def test_failed_run_is_a_failure():
+    task = bank_step.Task(bank_step.BANKS["pmos"], condition("typ"))
+    figures, traces, failures = bank_step.collect([task], {task: BenchError("no waveform")})
+    assert not figures and not traces
+    assert failures == ["step of the pmos bank at typ: no waveform"]
 
 
 # Conditions
 
 def test_seven_conditions_from_the_corners_and_crossings():
     chosen = bank_step.all_conditions()
-    assert [condition.name for condition in chosen] == ["typ", "slow", "fast", "ss_cold", "ff_hot", "ff_wcs", "ss_bcs"]
+    assert [found.name for found in chosen] == ["typ", "slow", "fast", "ss_cold", "ff_hot", "ff_wcs", "ss_bcs"]
     slow = chosen[1]
     assert (slow.process, slow.vdd, slow.temp, slow.res, slow.cap) == ("ss", 1.2, 125.0, "wcs", "wcs")
+    cold = chosen[3]
+    assert (cold.process, cold.vdd, cold.temp) == ("ss", 1.08, -40.0)
 
 
 def test_unknown_condition_fails():
@@ -402,74 +413,93 @@ def test_unknown_condition_fails():
         bank_step.chosen_conditions("typ,warm", bank_step.all_conditions())
 
 
-# Netlists and decks
+# Netlists
 
-COMPOSITE = """* mirror_p10_buffered, extracted by Magic
-.subckt mirror_p10_buffered IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 SW BIAS VDD VSS
-X0 OUT1 G VDD VDD sg13_lv_pmos w=2u l=10u
-X7 input_stage_0/VG VSS cap_cmim
-+ w=14u l=14u
-Cw0 IN VSS 1e-15
+PLAIN = """* mirror_p10, extracted by Magic
+.subckt mirror_p10 IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10
++ VDD
+X0 OUT1 IN out1_p1_n1 VDD sg13_lv_pmos w=2u l=10u
+C0 IN VDD 1e-15
 .ends
 """
 
 
-def write_composite(folder, text=COMPOSITE):
-    path = Path(folder) / "mirror_p10_buffered.spice"
+def write_netlist(folder, text=PLAIN, cell="mirror_p10"):
+    path = Path(folder) / f"{cell}.spice"
     path.write_text(text)
     return path
 
 
-def test_composite_capacitor_size(tmp_path):
-    path = write_composite(tmp_path)
-    assert bank_step.netlist_path(tmp_path, "mirror_p10_buffered") == path.resolve()
-    assert bank_step.composite_capacitors(path, "mirror_p10_buffered") == [(14e-6, 14e-6, 1, False)]
+def test_netlist_with_its_ports_reads(tmp_path):
+    path = write_netlist(tmp_path)
+    assert bank_step.netlist_path(tmp_path, "mirror_p10") == path.resolve()
 
 
-@pytest.mark.parametrize("change,message", [
-    (("X7 input_stage_0/VG VSS cap_cmim\n+ w=14u l=14u\n", ""), "holds no cap_cmim"),
-    (("VSS cap_cmim", "GND cap_cmim"), "no plate on VSS"),
-    (("w=14u l=14u", "w=14 l=14"), "size"),
-    (("w=14u l=14u", "l=14u"), "no w and l"),
-    (("w=14u", "w=14q"), "not a SPICE number"),
-    ((".ends", "* cut short"), "no complete"),
+@pytest.mark.parametrize("text,message", [
+    (None, "no extracted netlist .*mirror_p10.spice"),
+    (PLAIN.replace("OUT10\n+ VDD", "OUT10"), "mirror_p10 has ports IN OUT1 .* OUT10, not IN"),
+    (PLAIN.replace("OUT1 OUT2", "OUT2 OUT1"), "mirror_p10 has ports IN OUT2 OUT1"),
+    (PLAIN.replace(".subckt mirror_p10 ", ".subckt mirror_p10_array "), "defines no .subckt mirror_p10"),
+    ("\x00\x9f garbled \x00\n", "defines no .subckt mirror_p10"),
 ])
-def test_bad_composite_capacitor_fails(tmp_path, change, message):
-    path = write_composite(tmp_path, COMPOSITE.replace(*change))
+def test_missing_misported_or_garbled_netlist_fails(tmp_path, text, message):
+    if text is not None:
+        write_netlist(tmp_path, text)
     with pytest.raises(BenchError, match=message):
-        bank_step.composite_capacitors(path, "mirror_p10_buffered")
+        bank_step.netlist_path(tmp_path, "mirror_p10")
 
 
-def test_missing_or_misported_netlist_fails(tmp_path):
-    with pytest.raises(BenchError, match="no extracted netlist"):
-        bank_step.netlist_path(tmp_path, "mirror_p10_buffered")
-    write_composite(tmp_path, COMPOSITE.replace("SW BIAS", "BIAS SW"))
-    with pytest.raises(BenchError, match="has ports"):
-        bank_step.netlist_path(tmp_path, "mirror_p10_buffered")
-    write_composite(tmp_path, COMPOSITE.replace("mirror_p10_buffered IN", "mirror_p10 IN"))
-    with pytest.raises(BenchError, match="defines no"):
-        bank_step.netlist_path(tmp_path, "mirror_p10_buffered")
+def test_missing_netlist_folder_or_bank_fails(tmp_path):
+    with pytest.raises(BenchError, match="no netlist folder .*none"):
+        bank_step.netlist_paths(tmp_path / "none")
+    write_netlist(tmp_path)
+    with pytest.raises(BenchError, match="no extracted netlist .*mirror_n10.spice"):
+        bank_step.netlist_paths(tmp_path)
 
 
-def test_decks_hold_the_bench_circuit():
-    typ = bank_step.all_conditions()[0]
-    pmos, nmos = bank_step.BANKS["pmos"], bank_step.BANKS["nmos"]
-    step = bank_step.step_deck(pmos, typ, "/x/mirror_p10_buffered.spice", bank_step.step_cases("typ", pmos))
-    assert "iin in 0 dc 35n pwl(0 15n 1e-06 15n 1.01e-06 35n)" in step
-    assert "alter @iin[pwl] = [ 0 25n 1e-06 25n 1.01e-06 26n ]" in step
-    assert "ibias bias 0 5n" in step and "cap_typ" in step
-    assert len(bank_step.step_cases("slow", pmos)) == 4
-    assert len(bank_step.step_cases("slow", nmos)) == 2
+def test_missing_netlist_folder_exits_1(tmp_path, capsys):
+    assert bank_step.main(["--netlists", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
+    assert "bank_step: ERROR no netlist folder" in capsys.readouterr().err
 
-    loop = bank_step.loop_deck(pmos, typ, ["a", "b", "c"], [(14e-6, 14e-6, 2, False)], bank_step.loop_cases(pmos))
-    for line in ("xstage in d vg bias trickle vdd 0 input_stage", "xcomp1_1 vg 0 cap_cmim w=1.4e-05 l=1.4e-05",
-                 "xcomp1_2 vg 0 cap_cmim", "xbuffer d sw output trickle vdd 0 gate_buffer_p", "lbreak output g 1e9",
-                 "xarray d g", "xdummy dummy_in output", "edummy dummy_in 0 d 0 1", "iin in 0 dc 10n"):
-        assert line in loop
 
-    loop = bank_step.loop_deck(nmos, typ, ["a", "b"], [], bank_step.loop_cases(nmos))
-    assert "xbuffer in sw output bias vdd 0 gate_buffer_n" in loop and "iin vdd in dc 10n" in loop
-    assert "ibias bias 0 1n" in loop and "input_stage" not in loop
+# Deck
+
+def test_pmos_deck_holds_the_bench_circuit():
+    pmos = bank_step.BANKS["pmos"]
+    cases = bank_step.step_cases("typ", pmos)
+    deck = bank_step.step_deck(pmos, condition("typ"), "/x/mirror_p10.spice", cases)
+    for line in ("xbank in out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 vdd mirror_p10",
+                 "iin in 0 dc 35n pwl(0 15n 1e-06 15n 1.01e-06 35n)", "vout10 out10 0 0.6",
+                 "alter @iin[pwl] = [ 0 25n 1e-06 25n 1.01e-06 26n ]", "alter cin c = 0.5p",
+                 "let dc1_in_v = v(in)", "let dc2_copy1_na = (1 * i(vout1) - 25e-9) * 1e9",
+                 "tran 1e-08 7.1e-05 0 1e-07", ".lib", "cap_typ", ".include /x/mirror_p10.spice"):
+        assert line in deck
+    assert "vsw" not in deck and "ibias" not in deck
+
+
+def test_nmos_deck_sinks_its_copies():
+    nmos = bank_step.BANKS["nmos"]
+    deck = bank_step.step_deck(nmos, condition("slow"), "/x/mirror_n10.spice", bank_step.step_cases("slow", nmos))
+    for line in ("xbank in out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 0 mirror_n10",
+                 "iin vdd in dc 35n", "let dc4_copy10_na = (-1 * i(vout10) - 200e-9) * 1e9", "mos_ss", "cap_wcs"):
+        assert line in deck
+    assert "25n 1.01e-06 26n" not in deck
+
+
+def test_deck_echoes_every_operating_point_figure():
+    pmos = bank_step.BANKS["pmos"]
+    deck = bank_step.step_deck(pmos, condition("typ"), "/x/a.spice", bank_step.step_cases("typ", pmos))
+    names = bank_step.dc_names()
+    assert len(names) == len(bank_step.DC_NA) * (bank_step.COPIES + 1)
+    assert all(f"echo {name} = $&{name}" in deck for name in names)
+
+
+@pytest.mark.parametrize("name,bank,count", [("typ", "pmos", 5), ("typ", "nmos", 3), ("slow", "pmos", 4),
+                                              ("slow", "nmos", 2)])
+def test_step_cases_of_each_bank(name, bank, count):
+    cases = bank_step.step_cases(name, bank_step.BANKS[bank])
+    print(f"{bank} at {name}: {', '.join(case.label for case in cases)}")
+    assert len(cases) == count
 
 
 # Runs
@@ -483,6 +513,7 @@ def test_runs_keep_to_the_job_count():
         with lock:
             active[0] += 1
             most[0] = max(most[0], active[0])
+
         # Two workers must meet here, which only two parallel jobs allow
         if task < 2:
             meeting.wait()
@@ -505,20 +536,37 @@ def test_runs_keep_to_the_job_count():
 
 
 def test_zero_jobs_fail():
-    with pytest.raises(BenchError, match="--jobs"):
+    with pytest.raises(BenchError, match="--jobs must be 1 or more, not 0"):
         bank_step.run_all([], 0, lambda task: task)
-
-
-def test_missing_netlist_folder_exits_1(tmp_path, capsys):
-    assert bank_step.main(["--netlists", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
-    assert "ERROR" in capsys.readouterr().err
 
 
 def test_waveforms_of_an_earlier_run_are_cleared(tmp_path):
     (tmp_path / "step1.txt").write_text("old")
-    (tmp_path / "loop1.txt").write_text("old")
+    (tmp_path / "run.log").write_text("old")
     bank_step.clear_waveforms(tmp_path, "step*.txt")
-    assert not (tmp_path / "step1.txt").exists() and (tmp_path / "loop1.txt").exists()
+    assert not (tmp_path / "step1.txt").exists() and (tmp_path / "run.log").exists()
+
+
+def test_run_with_a_garbled_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bank_step.spice, "run_log", lambda folder, deck, error: "dc1_in_v = 0.8\n")
+    task = bank_step.Task(bank_step.BANKS["pmos"], condition("slow"))
+    with pytest.raises(BenchError, match="the log: no value for dc1_copy1_na .*run.log"):
+        bank_step.run_step(task, {"mirror_p10": "/x/mirror_p10.spice"}, tmp_path)
+
+
+def test_run_without_its_waveform_fails(tmp_path, monkeypatch):
+    log = (CASES / "dc_log.txt").read_text() + (CASES / "step_log.txt").read_text()
+    monkeypatch.setattr(bank_step.spice, "run_log", lambda folder, deck, error: log)
+    task = bank_step.Task(bank_step.BANKS["pmos"], condition("slow"))
+    with pytest.raises(BenchError, match="case 1, 15 to 35 nA, 0 pF: no waveform .*step1.txt"):
+        bank_step.run_step(task, {"mirror_p10": "/x/mirror_p10.spice"}, tmp_path)
+
+
+def test_plot_is_written(tmp_path):
+    times, currents = bank_step.read_step(CASES / "step_settled.txt", 1.0)
+    path = tmp_path / "plot" / "bank_step.svg"
+    bank_step.write_plot(path, {"typ": (times, currents[9], 10)})
+    assert path.read_text().lstrip().startswith("<?xml")
 
 
 @pytest.mark.parametrize("failures,misses,require_met,status", [
@@ -527,91 +575,3 @@ def test_waveforms_of_an_earlier_run_are_cleared(tmp_path):
 ])
 def test_exit_status(failures, misses, require_met, status):
     assert bank_step.exit_status(failures, misses, require_met) == status
-
-
-# Composite wiring on D and G
-
-WIRED = """* wired
-.subckt mirror_n10_buffered IN OUT1 G VSS
-Cw0 IN VSS 3f
-Cw1 G VSS 10f
-Cw2 IN G 1f
-.ends
-"""
-ARRAY = """.subckt mirror_n10_array IN G VSS
-Cw0 IN VSS 1f
-Cw1 G VSS 4f
-.ends
-"""
-BUFFER = """.subckt gate_buffer_n D SW G VSS
-Cw0 D VSS 0.5f
-Cw1 G VSS 2f
-.ends
-"""
-
-
-def wired_netlists(tmp_path, composite=WIRED):
-    files = {"mirror_n10_buffered": composite, "mirror_n10_array": ARRAY, "gate_buffer_n": BUFFER}
-    paths = {}
-    for cell, text in files.items():
-        paths[cell] = tmp_path / f"{cell}.spice"
-        paths[cell].write_text(text)
-    return paths
-
-
-def test_composite_wiring_is_the_composite_less_its_parts(tmp_path):
-    wire_d, wire_g = bank_step.composite_wiring(wired_netlists(tmp_path), bank_step.BANKS["nmos"])
-    print(f"wires on D {wire_d * 1e15:.2f} fF and on G {wire_g * 1e15:.2f} fF")
-    assert wire_d == pytest.approx(2.5e-15) and wire_g == pytest.approx(5e-15)
-
-
-def test_composite_wiring_below_its_parts_fails(tmp_path):
-    with pytest.raises(BenchError, match="less than its parts"):
-        bank_step.composite_wiring(wired_netlists(tmp_path, WIRED.replace("Cw0 IN VSS 3f", "Cw0 IN VSS 0.1f")),
-                                   bank_step.BANKS["nmos"])
-
-
-def test_net_without_capacitor_and_garbled_value_fail(tmp_path):
-    paths = wired_netlists(tmp_path, WIRED.replace("Cw1 G VSS 10f", "Cw1 G VSS tenf"))
-    with pytest.raises(BenchError):
-        bank_step.net_capacitance(paths["mirror_n10_buffered"], "mirror_n10_buffered", "g")
-    with pytest.raises(BenchError, match="touches out1"):
-        bank_step.net_capacitance(paths["mirror_n10_array"], "mirror_n10_array", "out1")
-
-
-# Worst copy error
-
-@pytest.mark.parametrize("errors,picked", [
-    ([0.1, -0.25, 0.2] + [0.0] * 7, (-0.25, 2)),
-    ([0.1, 0.2, -0.25] + [0.0] * 7, (-0.25, 3)),
-    ([0.3] + [0.0] * 8 + [-0.31], (-0.31, 10)),
-    ([-0.31] + [0.0] * 8 + [0.3], (-0.31, 1)),
-])
-def test_worst_copy_in_both_orders(errors, picked):
-    print(f"errors {errors}: worst {picked}")
-    assert bank_step.worst_copy(errors) == picked
-
-
-def test_worst_copy_of_missing_or_garbled_errors_fails():
-    with pytest.raises(BenchError, match="9 copy errors"):
-        bank_step.worst_copy([0.0] * 9)
-    with pytest.raises(BenchError, match="no finite error"):
-        bank_step.worst_copy([0.0] * 9 + [float("nan")])
-
-
-@pytest.mark.parametrize("case,value,met", [("25 nA", 0.299, True), ("25 nA", -0.301, False), ("25 nA", 0.301, False),
-                                            ("200 nA", 2.0, True)])
-def test_copy_error_limit_holds_at_25_na(case, value, met):
-    found = bank_step.Figure("nmos", "ff_hot", case, "copy", value, "copy 1")
-    print(f"copy error {value} nA at {case}: {found.result} against {found.target}")
-    assert found.met == met
-
-
-@pytest.mark.parametrize("bank,condition,case,value,met", [
-    ("nmos", "ff_hot", "10 nA", 0.101, True), ("nmos", "ff_hot", "10 nA", 0.099, False),
-    ("nmos", "typ", "10 nA", 0.05, True), ("pmos", "ff_hot", "10 nA", 0.05, True),
-])
-def test_gate_floor_holds_only_for_the_nmos_bank_at_its_case(bank, condition, case, value, met):
-    found = bank_step.Figure(bank, condition, case, "gate", value, "")
-    print(f"gate {value} V for {bank} at {condition}, {case}: {found.result} against {found.target}")
-    assert found.met == met
