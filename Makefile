@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator bank-step crossings area sizing datasheet-plots test clean
+.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator bank-step crossings area mirror-deck mirror-table sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -55,9 +55,9 @@ check-comparator: venv netlists layouts $(EXTRACTED_COMPARATOR)
 	$(VENV_PYTHON) benches/comparator_plot.py --netlist $(EXTRACTED_COMPARATOR) --out build/comparator_plot \
 		--plot build/comparator_plot/comparator_decision.svg
 
-# Buffered banks' steps and loops at the corners and crossings, on their extracted netlists
+# Plain 10-copy banks' steps, pin and gate line at the corners and crossings, on their extracted netlists
 # Empty the netlist folder first, so that it holds only what signoff extract writes
-BANK_CELLS := mirror_p10_buffered mirror_n10_buffered mirror_p10_array mirror_n10_array gate_buffer_p gate_buffer_n input_stage
+BANK_CELLS := mirror_p10 mirror_n10
 bank-step: venv netlists layouts
 	rm -rf build/extracted_bank
 	signoff extract signoff/primitives.toml $(BANK_CELLS) -j 1 --out build/signoff/extract_bank --to build/extracted_bank
@@ -66,7 +66,8 @@ bank-step: venv netlists layouts
 
 # Shortest bench of each cell family at the crossings, written to doc/crossings.md
 # Empty the netlist folder first, so that it holds only what signoff extract writes
-CROSSING_CELLS := mirror_p10 mirror_n10 pair_p pair_n switch_tg comparator inv nand2 and2 replica
+MIRROR_CELLS := $(foreach polarity,p n,$(foreach copies,1 2 3 4 5 6 7 8 9 10,mirror_$(polarity)$(copies)))
+CROSSING_CELLS := $(MIRROR_CELLS) pair_p pair_n switch_tg comparator inv nand2 and2 replica
 crossings: venv netlists layouts
 	rm -rf build/extracted_crossings
 	signoff extract signoff/primitives.toml $(CROSSING_CELLS) -j 1 --out build/signoff/extract_crossings --to build/extracted_crossings
@@ -83,6 +84,15 @@ datasheet-plots: venv netlists $(EXTRACTED_COMPARATOR)
 # Gate and cell area of every cell, from the last signoff run
 area: venv
 	$(VENV_PYTHON) -m currentmode.area build/signoff/primitives/report.json
+
+# Mirror sign-off deck and per-copy rows, written from the mirror records
+mirror-deck: venv
+	$(VENV_PYTHON) benches/mirror_deck.py
+
+# Per-copy table of every mirror, from the last signoff run
+mirror-table: venv
+	$(VENV_PYTHON) benches/mirror_table.py --values build/signoff/primitives/spec/values.csv \
+		--report build/signoff/primitives/report.json --out doc/mirror_copies.md
 
 # Sizing study, written to doc/sizing.md
 SIZING := build/sizing

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from currentmode import spice  # noqa: E402
-from mirror_table import MODELS, read_corners  # noqa: E402
+from currentmode.spice import MODELS, read_corners  # noqa: E402
 
 # Conditions beyond the locked corners, and the plan's bias spread
 DECK = ROOT / "benches" / "comparator_tr.sp"
@@ -76,7 +76,11 @@ def read_figures(text):
 
 
 def verdicts(decisions, single):
-    """Return the failures of one condition against the limits, as text"""
+    """Return the failures of one condition against the limits, as text
+
+    The slowest of the decisions is judged, and the first of them on a tie,
+    so that two equal decisions fail each limit once.
+    """
     failures = []
     worst = max(decisions)
     if worst > DECISION_LIMIT_US:

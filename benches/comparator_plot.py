@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from currentmode import spice  # noqa: E402
-from mirror_table import MODELS, read_corners  # noqa: E402
+from currentmode.spice import MODELS, read_corners  # noqa: E402
 
 # Bench conditions, as comparator_tr's first case
 NODE_FF = 30.0

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from currentmode import spice  # noqa: E402
 from comparator_corners import CROSSINGS  # noqa: E402
-from mirror_table import MODELS, read_corners, subcircuit_ports  # noqa: E402
+from currentmode.spice import MODELS, read_corners, subcircuit_ports  # noqa: E402
 
 # Sign-off files and kit corner libraries
 CONFIGURATION = ROOT / "signoff" / "primitives.toml"
@@ -95,12 +95,18 @@ def read_toml(path):
         raise CrossingError(f"cannot read {path}: {error}") from None
 
 
-def limits_path(configuration=CONFIGURATION):
-    """Return the limits file that the configuration includes"""
+def included_paths(configuration=CONFIGURATION):
+    """Return the files that the configuration includes, in order, from one name or a list"""
     include = read_toml(configuration).get("include")
-    if not include:
+    names = [include] if isinstance(include, str) else list(include or [])
+    if not names:
         raise CrossingError(f"{configuration} includes no limits file")
-    return ROOT / include
+    return [ROOT / name for name in names]
+
+
+def limits_path(configuration=CONFIGURATION):
+    """Return the locked limits file, the first that the configuration includes"""
+    return included_paths(configuration)[0]
 
 
 def library_cells(configuration=CONFIGURATION):
@@ -111,8 +117,9 @@ def library_cells(configuration=CONFIGURATION):
 
 
 def read_rows(configuration=CONFIGURATION):
-    """Return every row of the limits file and of the configuration, in that order"""
-    entries = read_toml(limits_path(configuration)).get("spec", []) + read_toml(configuration).get("spec", [])
+    """Return every row of the included files and of the configuration, in that order"""
+    entries = [entry for path in included_paths(configuration) for entry in read_toml(path).get("spec", [])]
+    entries += read_toml(configuration).get("spec", [])
     rows = []
     for entry in entries:
         name = entry.get("name", "?")
@@ -148,7 +155,7 @@ def conditions(configuration=CONFIGURATION):
     keep the fast and slow corners and swap their res and cap.
     """
     path = limits_path(configuration)
-    corners = {corner.process: corner for corner in read_corners(path)}
+    corners = {corner.process: corner for corner in read_corners(path, CrossingError)}
     passives = passive_corners(path)
     chosen = []
 

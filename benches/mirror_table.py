@@ -1,54 +1,33 @@
 """Mirror copy error table"""
 
 import argparse
+import csv
+import json
 import math
-import os
 import re
-import shlex
-import shutil
-import statistics
+import subprocess
 import sys
-import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from currentmode import spice  # noqa: E402
 from currentmode.records import mirror_records  # noqa: E402
+from mirror_deck import BENCH, COPY_VOLTS, REFERENCE_NA, copies_of, row_name  # noqa: E402
 
-# Bench conditions
-REFERENCE_NA = 25.0
-COPY_VOLTS = 0.6
-LIMIT_NA = 3.0
-SAMPLES = 40
-CORNER_NAMES = ("typ", "slow", "fast")
-LIMITS_FILE = ROOT / "signoff" / "primitives.limits.toml"
-
-# Kit files
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-
-# Log patterns
+# Sign-off run and its values file
+SIGNOFF_COMMAND = "signoff run signoff/primitives.toml"
+MAKE_COMMAND = "make mirror-table"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+WHERE = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
+UNIT = "nA"
 
 
 class TableError(RuntimeError):
-    """A run, a netlist or a value that the table cannot use"""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def label(self):
-        return f"{self.name} ({self.process}, {self.temp:g} C)"
+    """A values file, a report or a value that the table cannot use"""
 
 
 @dataclass(frozen=True)
@@ -57,244 +36,218 @@ class Statistics:
     sigma: float
 
     @property
-    def worst(self):
-        """Largest error that mean and 3 sigma allow, either way"""
+    def reach(self):
+        """Largest error that the mean and 3 sigma reach, either way"""
         return abs(self.mean) + 3 * self.sigma
 
-    @property
-    def within_limit(self):
-        return self.worst <= LIMIT_NA
+
+@dataclass(frozen=True)
+class Values:
+    statistics: dict
+    samples: int
+    netlists: tuple
 
 
 # Statistics
 
-def copy_statistics(values):
-    """Return the mean and sample sigma of one copy's errors"""
-    numbers = list(values)
-    if len(numbers) < 2:
-        raise TableError(f"a sigma needs 2 or more samples, not {len(numbers)}")
-    if not all(isinstance(number, float) and math.isfinite(number) for number in numbers):
-        raise TableError(f"samples hold a value that is not a finite number: {numbers}")
-    return Statistics(statistics.fmean(numbers), statistics.stdev(numbers))
+def from_bounds(low, high):
+    """Return the mean and sigma behind signoff's mean minus 3 sigma and mean plus 3 sigma"""
+    low, high = sorted((low, high))
+    return Statistics((low + high) / 2, (high - low) / 6)
 
 
-def worst_of(entries):
-    """Return the (label, Statistics) pair with the largest worst error; the first one wins a tie"""
-    entries = list(entries)
-    if not entries:
-        raise TableError("no entries to pick a worst from")
-    return max(entries, key=lambda entry: entry[1].worst)
+def largest_of(entries):
+    """Return the (key, Statistics) pair of the largest reach, the first one on a tie"""
+    largest = None
+    for entry in entries:
+        if largest is None or entry[1].reach > largest[1].reach:
+            largest = entry
+    if largest is None:
+        raise TableError("no entries to pick the largest from")
+    return largest
 
 
-# Corners
+# Values file
 
-def read_corners(path=LIMITS_FILE):
-    """Read the typ, slow and fast corners from the sign-off limits"""
-    with open(path, "rb") as handle:
-        entries = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
-    missing = [name for name in CORNER_NAMES if name not in entries]
-    if missing:
-        raise TableError(f"{path} holds no corner {', '.join(missing)}")
-    return [Corner(name, entries[name]["process"], float(entries[name]["vdd"]), float(entries[name]["temp"]))
-            for name in CORNER_NAMES]
+def expected_rows(records):
+    """Return {row: (cell, copy)} of every copy of every mirror"""
+    return {row_name(record, copy): (record.name, copy) for record in records for copy in copies_of(record)}
 
 
-# Netlists
-
-def subcircuit_ports(text, cell):
-    """Return the ports of .subckt CELL in a netlist, joining continuation lines"""
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    return None
-
-
-def check_netlists(folder, records):
-    """Return each cell's netlist path, raising for a missing file or other ports"""
-    paths = {}
-    for record in records:
-        path = Path(folder) / f"{record.name}.spice"
-        if not path.is_file():
-            raise TableError(f"no netlist {path}")
-        ports = subcircuit_ports(path.read_text(errors="replace"), record.name)
-        if ports is None:
-            raise TableError(f"{path} defines no .subckt {record.name}")
-        if [port.upper() for port in ports] != record.ports:
-            raise TableError(f"{path}: {record.name} has ports {' '.join(ports)}, not {' '.join(record.ports)}")
-        paths[record.name] = path.resolve()
-    return paths
+def parse_line(path, number, fields):
+    """Return (row, corner, samples, value, netlist) of one line of values.csv"""
+    if len(fields) != len(HEADER):
+        raise TableError(f"{path} line {number} has {len(fields)} fields, not {len(HEADER)}")
+    row, where, text, unit, netlist = fields
+    match = WHERE.match(where)
+    if not match:
+        raise TableError(f"{path} line {number}: row {row} is at '{where}', not 'CORNER, 3sigma of N samples'")
+    if match[1] not in spice.CORNER_NAMES:
+        raise TableError(f"{path} line {number}: row {row} is at corner {match[1]}, not one of {', '.join(spice.CORNER_NAMES)}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{path} line {number}: row {row} reads '{text}', which is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{path} line {number}: row {row} reads {text}, which is not a finite number")
+    if unit != UNIT:
+        raise TableError(f"{path} line {number}: row {row} is in '{unit}', not {UNIT}")
+    return row, match[1], int(match[2]), value, netlist
 
 
-# Deck
+def read_values(path, rows):
+    """Return the Values of every expected row at every corner from signoff's spec/values.csv"""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no values file {path}, which {SIGNOFF_COMMAND} writes")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != HEADER:
+        raise TableError(f"{path} begins with {lines[0] if lines else 'nothing'}, not the header {','.join(HEADER)}")
 
-def figure_name(cell, copy):
-    return f"{cell}_copy{copy}_na"
+    # Collect the values of the expected rows
+    found, samples, netlists = {}, set(), set()
+    for number, fields in enumerate(lines[1:], start=2):
+        if fields and fields[0] in rows:
+            row, corner, count, value, netlist = parse_line(path, number, fields)
+            found.setdefault(row, {}).setdefault(corner, []).append(value)
+            samples.add(count)
+            netlists.add(netlist)
 
-
-def figure_names(records):
-    return [figure_name(record.name, copy) for record in records for copy in range(1, record.copies + 1)]
-
-
-def deck_text(corner, seed, records, paths):
-    """One sample of every cell at one corner, as an ngspice deck"""
-    lines = [f"Mirror table, {corner.name}, seed {seed}", "",
-             "* Models with mismatch",
-             f".lib {MODELS} mos_{corner.process}_mismatch",
-             f".option seed={seed}",
-             f".temp {corner.temp:g}", "",
-             "* Cells"]
-    lines += [f".include {paths[record.name]}" for record in records]
-    lines += ["", "* Supply", f"vsupply vdd 0 {corner.vdd:g}"]
-    measures = []
-    for record in records:
-        cell = record.name
-        copies = range(1, record.copies + 1)
-
-        # Add the cell, its reference and its copy sources
-        lines += ["", f"* {cell}"]
-        supply = "vdd" if record.polarity == "p" else "0"
-        outputs = " ".join(f"{cell}_out{copy}" for copy in copies)
-        lines.append(f"x{cell} {cell}_in {outputs} {supply} {cell}")
-        if record.polarity == "p":
-            lines.append(f"i{cell} {cell}_in 0 {REFERENCE_NA:g}n")
-        else:
-            lines.append(f"i{cell} vdd {cell}_in {REFERENCE_NA:g}n")
-        lines += [f"v{cell}_{copy} {cell}_out{copy} 0 {COPY_VOLTS:g}" for copy in copies]
-
-        # A PMOS copy drives current into its source and an NMOS copy draws it out, so a reversed copy reads far negative
-        sign = "" if record.polarity == "p" else "-"
-        for copy in copies:
-            name = figure_name(cell, copy)
-            measures.append(f"let {name} = ({sign}i(v{cell}_{copy}) - @i{cell}[dc]) * 1e9")
-            measures.append(f"print {name}")
-    lines += ["", ".control", "op"] + measures + [".endc", "", ".end"]
-    return "\n".join(lines) + "\n"
+    # Check that every row has two values at every corner
+    statistics = {}
+    for row in rows:
+        if row not in found:
+            raise TableError(f"{path} holds no row {row}")
+        for corner in spice.CORNER_NAMES:
+            values = found[row].get(corner, [])
+            if not values:
+                raise TableError(f"{path}: row {row} has no values at corner {corner}")
+            if len(values) != 2:
+                raise TableError(f"{path}: row {row} has {len(values)} values at corner {corner}, "
+                                 f"not 2 (mean minus and plus 3 sigma)")
+            statistics[(row, corner)] = from_bounds(*values)
+    if len(samples) != 1:
+        raise TableError(f"{path}: the rows hold different sample counts, {', '.join(map(str, sorted(samples)))}")
+    return Values(statistics, samples.pop(), tuple(sorted(netlists)))
 
 
-# Runs
+# Run
 
-def read_values(text, names):
-    """Return {name: value} for every expected name in an ngspice log, or raise TableError"""
-    return spice.read_values(text, names, TableError)
-
-
-def run_sample(folder, corner, seed, records, paths):
-    """Run one corner and seed in its own folder and return its values"""
-    return spice.run_deck(folder, deck_text(corner, seed, records, paths), figure_names(records), TableError)
-
-
-def run_all(corners, samples, records, paths, work, jobs):
-    """Return {(cell, copy, corner name): [errors]} over all corners and seeds"""
-    if jobs < 1:
-        raise TableError(f"--jobs must be 1 or more, not {jobs}")
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on the PATH")
-    tasks = [(corner, seed) for corner in corners for seed in range(1, samples + 1)]
-    collected = {}
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_sample, work / f"{corner.name}_seed{seed:02d}", corner, seed, records, paths): (corner, seed)
-                   for corner, seed in tasks}
-        for count, future in enumerate(as_completed(futures), start=1):
-            corner, seed = futures[future]
-            try:
-                values = future.result()
-            except TableError:
-                for other in futures:
-                    other.cancel()
-                raise
-            for record in records:
-                for copy in range(1, record.copies + 1):
-                    key = (record.name, copy, corner.name)
-                    collected.setdefault(key, []).append(values[figure_name(record.name, copy)])
-            print(f"run {count}/{len(tasks)}: {corner.name} seed {seed} done ({time.monotonic() - started:.0f} s)",
-                  file=sys.stderr, flush=True)
-    return collected
+def read_version(path):
+    """Return signoff's version from the run's report.json"""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no report {path}, which {SIGNOFF_COMMAND} writes")
+    try:
+        report = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path} is not a JSON report: {error}") from None
+    version = report.get("version") if isinstance(report, dict) else None
+    if not isinstance(version, str) or not version.strip():
+        raise TableError(f"{path} names no signoff version")
+    return version.strip()
 
 
-# Table
+def git_commit():
+    """Return the short commit of the working tree, with a note when it has uncommitted changes"""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise TableError(f"cannot run git: {error}") from None
+    if head.returncode != 0 or status.returncode != 0:
+        raise TableError(f"git cannot read the commit: {(head.stderr or status.stderr).strip()}")
+    note = " with uncommitted changes" if status.stdout.strip() else ""
+    return f"{head.stdout.strip()}{note}"
 
-def number(value):
+
+# Document
+
+def signed(value):
     return f"{value:+.3f}"
 
 
-def table_text(collected, corners, records, samples, command):
-    """Render the Markdown report"""
+def document_text(records, values, corners, version, commit):
+    """Render doc/mirror_copies.md"""
+    rows = expected_rows(records)
+    netlists = " and ".join(values.netlists)
     lines = ["# Mirror copy errors", "",
-             f"This report was written by `{command}`.", "",
-             f"Each copy's error is its current minus the reference current, in nA, with the reference at {REFERENCE_NA:g} nA "
-             f"and every copy held at {COPY_VOLTS:g} V. A positive error means that the copy carries more than the reference. "
-             f"Each corner has {samples} mismatch samples with the seeds 1 to {samples}, and sigma is the sample standard deviation. "
-             f"Worst is the largest |mean| + 3 sigma over the corners, which must stay within {LIMIT_NA:g} nA.", ""]
+             "This table gives the mismatch error of every copy of every mirror cell, mirror_p1 to mirror_p10 and "
+             "mirror_n1 to mirror_n10, at the typ, slow and fast corners. Signoff judges each copy against the "
+             "specification's copy limits. This table only lists the figures and judges nothing.", "",
+             f"The table is written by `{MAKE_COMMAND}` from the values of `{SIGNOFF_COMMAND}`, signoff {version}, "
+             f"on the {netlists} netlists. It was written at commit {commit}.", ""]
 
-    # Summary, one row per cell
-    lines += ["## Summary", "",
-              "| Cell | Copies | Worst copy | Corner | Mean (nA) | Sigma (nA) | Worst (nA) | Within limit |",
+    # Bench
+    lines += ["## Bench", "",
+              f"The testbench {BENCH} holds every cell with its reference at {REFERENCE_NA:g} nA and every copy drained "
+              f"into {COPY_VOLTS:g} V. A copy's error is its current minus the reference current, so a positive error "
+              f"means that the copy carries more than the reference. Each corner has {values.samples} mismatch samples.",
+              "",
+              "For each copy and corner, signoff writes the mean minus 3 sigma and the mean plus 3 sigma, with sigma "
+              "the sample standard deviation. The mean in this table is their midpoint, and sigma is a sixth of "
+              "their distance.", "",
+              "The specification's rows p_copy1 to p_copy10 and n_copy1 to n_copy10 judge mirror_p10 and mirror_n10. "
+              "The project's rows pN_copyK and nN_copyK judge copy K of the bank of N copies, with the same limits.", "",
+              "| Corner | Process | Supply (V) | Temperature (C) |",
+              "|---|---|---|---|"]
+    lines += [f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} |" for corner in corners]
+
+    # Summary, one line a cell
+    lines += ["", "## Summary", "",
+              "Each line gives the copy and corner of a cell with the largest |mean| + 3 sigma. "
+              "On a tie, the first copy and then the first corner in the order typ, slow, fast is given.", "",
+              "| Cell | Copies | Copy | Row | Corner | Mean (nA) | Sigma (nA) | \\|Mean\\| + 3 sigma (nA) |",
               "|---|---|---|---|---|---|---|---|"]
-    details = []
     for record in records:
-        entries = []
-        for copy in range(1, record.copies + 1):
-            for corner in corners:
-                entries.append(((copy, corner.name), copy_statistics(collected[(record.name, copy, corner.name)])))
-        (copy, corner_name), worst = worst_of(entries)
-        lines.append(f"| {record.name} | {record.copies} | OUT{copy} | {corner_name} | {number(worst.mean)} | "
-                     f"{worst.sigma:.3f} | {worst.worst:.3f} | {'yes' if worst.within_limit else 'no'} |")
-        details.append((record, dict(entries)))
+        entries = [((copy, corner.name), values.statistics[(row_name(record, copy), corner.name)])
+                   for copy in copies_of(record) for corner in corners]
+        (copy, corner_name), largest = largest_of(entries)
+        lines.append(f"| {record.name} | {record.copies} | OUT{copy} | {row_name(record, copy)} | {corner_name} | "
+                     f"{signed(largest.mean)} | {largest.sigma:.3f} | {largest.reach:.3f} |")
 
-    # Copies, one row per cell and copy
-    header = " | ".join(f"{corner.label} mean | {corner.name} sigma" for corner in corners)
+    # Copies, one line a copy
+    header = " | ".join(f"{corner.name} mean (nA) | {corner.name} sigma (nA)" for corner in corners)
     lines += ["", "## Copies", "",
-              f"| Cell | Copy | {header} | Worst (nA) | Within limit |",
-              "|---|---|" + "---|---|" * len(corners) + "---|---|"]
-    for record, entries in details:
-        for copy in range(1, record.copies + 1):
-            cells = " | ".join(f"{number(entries[(copy, corner.name)].mean)} | {entries[(copy, corner.name)].sigma:.3f}"
-                               for corner in corners)
-            _, worst = worst_of(((copy, corner.name), entries[(copy, corner.name)]) for corner in corners)
-            lines.append(f"| {record.name} | OUT{copy} | {cells} | {worst.worst:.3f} | {'yes' if worst.within_limit else 'no'} |")
+              f"| Cell | Copy | Row | {header} |",
+              "|---|---|---|" + "---|---|" * len(corners)]
+    for row, (cell, copy) in rows.items():
+        cells = " | ".join(f"{signed(values.statistics[(row, corner.name)].mean)} | "
+                           f"{values.statistics[(row, corner.name)].sigma:.3f}" for corner in corners)
+        lines.append(f"| {cell} | OUT{copy} | {row} | {cells} |")
     return "\n".join(lines) + "\n"
 
 
 # Command line
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description="Per-copy mismatch table of every mirror cell")
-    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice netlists (default build/extracted)")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default 2)")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"mismatch samples per corner (default {SAMPLES})")
-    parser.add_argument("--work", default="build/mirror_table", help="folder for the runs (default build/mirror_table)")
+    parser = argparse.ArgumentParser(prog="python benches/mirror_table.py",
+                                     description="Tabulate every mirror copy's error from the values of a sign-off run.")
+    parser.add_argument("--values", default="build/signoff/primitives/spec/values.csv",
+                        help="signoff's spec/values.csv (default build/signoff/primitives/spec/values.csv)")
+    parser.add_argument("--report", default="build/signoff/primitives/report.json",
+                        help="signoff's report.json of the same run (default build/signoff/primitives/report.json)")
     parser.add_argument("--out", help="Markdown file to write (default standard output)")
     arguments = parser.parse_args(argv)
-    command = shlex.join(["python3", "benches/mirror_table.py", *argv])
 
     try:
-        # Check the inputs
-        if arguments.samples < 2:
-            raise TableError(f"--samples must be 2 or more, not {arguments.samples}")
+        # Read the run
         records = mirror_records()
-        corners = read_corners()
-        paths = check_netlists(arguments.netlists, records)
-        print(f"mirror_table: {len(records)} cells, {len(corners)} corners, {arguments.samples} samples, "
-              f"{arguments.jobs} jobs, netlists from {arguments.netlists}", file=sys.stderr, flush=True)
-
-        # Run every corner and seed
-        work = Path(arguments.work)
-        if work.exists():
-            shutil.rmtree(work)
-        started = time.monotonic()
-        collected = run_all(corners, arguments.samples, records, paths, work, arguments.jobs)
-        seconds = time.monotonic() - started
-        points = len(corners) * arguments.samples * len(records)
-        print(f"mirror_table: {points} operating points in {seconds:.0f} s", file=sys.stderr, flush=True)
+        rows = expected_rows(records)
+        print(f"mirror_table: reading {len(rows)} rows of {len(records)} cells from {arguments.values}",
+              file=sys.stderr, flush=True)
+        values = read_values(arguments.values, rows)
+        version = read_version(arguments.report)
+        corners = spice.read_corners(error=TableError)
+        commit = git_commit()
+        print(f"mirror_table: {values.samples} samples a corner, signoff {version}, commit {commit}",
+              file=sys.stderr, flush=True)
 
         # Write the table
-        text = table_text(collected, corners, records, arguments.samples, command)
+        text = document_text(records, values, corners, version, commit)
     except TableError as error:
-        print(f"mirror_table: error: {error}", file=sys.stderr)
+        print(f"mirror_table: ERROR {error}", file=sys.stderr)
         return 1
     if arguments.out:
         Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

@@ -16,12 +16,11 @@ from currentmode import spice  # noqa: E402
 FIGURES = {"p": "p_error_na", "n": "n_error_na"}
 CORNER_NAMES = ("typ", "slow", "fast")
 SAMPLES = 40
-LIMIT_NA = 3.0
 RUN_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
 class HistogramError(RuntimeError):
-    """A run folder or a log that the table cannot use"""
+    """A run folder or a log that the histogram cannot use"""
 
 
 def read_runs(folder, samples=SAMPLES):
@@ -55,30 +54,25 @@ def read_runs(folder, samples=SAMPLES):
 
 
 def summary(numbers):
-    """Return (mean, sample sigma, worst of mean -3 sigma and mean +3 sigma) of one set"""
+    """Return (mean, sample sigma) of one set"""
     numbers = list(numbers)
     if len(numbers) < 2:
         raise HistogramError(f"a sigma needs 2 or more samples, not {len(numbers)}")
     if not all(math.isfinite(number) for number in numbers):
         raise HistogramError("a sample is not a finite number")
-    mean = statistics.fmean(numbers)
-    sigma = statistics.stdev(numbers)
-    low, high = mean - 3 * sigma, mean + 3 * sigma
-    worst = low if abs(low) > abs(high) else high
-    return mean, sigma, worst
+    return statistics.fmean(numbers), statistics.stdev(numbers)
 
 
 def table(values):
-    """Return the markdown rows of every polarity and corner, and whether all are within the limit"""
-    lines = ["| Pair | Corner | Mean (nA) | Sigma (nA) | Mean and 3 sigma, worst side (nA) | Limit (nA) |",
+    """Return the Markdown lines of every polarity and corner"""
+    lines = ["| Pair | Corner | Mean (nA) | Sigma (nA) | Mean - 3 sigma (nA) | Mean + 3 sigma (nA) |",
              "|---|---|---|---|---|---|"]
-    within = True
     for polarity, figure in FIGURES.items():
         for corner in CORNER_NAMES:
-            mean, sigma, worst = summary(values[corner][figure])
-            within = within and abs(worst) <= LIMIT_NA
-            lines.append(f"| pair_{polarity} | {corner} | {mean:+.3f} | {sigma:.3f} | {worst:+.3f} | -{LIMIT_NA:g} to {LIMIT_NA:g} |")
-    return lines, within
+            mean, sigma = summary(values[corner][figure])
+            lines.append(f"| pair_{polarity} | {corner} | {mean:+.3f} | {sigma:.3f} | {mean - 3 * sigma:+.3f} | "
+                         f"{mean + 3 * sigma:+.3f} |")
+    return lines
 
 
 def plot(values, path):
@@ -91,16 +85,28 @@ def plot(values, path):
     matplotlib.rcParams["svg.hashsalt"] = "pair_histogram"
     import matplotlib.pyplot as pyplot
 
-    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3), sharey=True)
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     bins = [-1.5 + 0.1 * step for step in range(31)]
     for axis, (polarity, name) in zip(axes, FIGURES.items()):
         for corner in CORNER_NAMES:
-            axis.hist(values[corner][name], bins=bins, histtype="step", label=corner)
+            mean, sigma = summary(values[corner][name])
+            label = f"{corner}, mean {mean:+.3f}, sigma {sigma:.3f}"
+            drawn = axis.hist(values[corner][name], bins=bins, histtype="step", label=label)[2][0]
+
+            # Mark the mean and both 3 sigma bounds in the histogram's colour
+            colour = drawn.get_edgecolor()
+            axis.axvline(mean, color=colour, linewidth=1)
+            for side in (-3, 3):
+                axis.axvline(mean + side * sigma, color=colour, linewidth=1, linestyle="--")
         axis.set_title(f"pair_{polarity}")
         axis.set_xlabel("I(DB) - I(DA) at 25 nA (nA)")
-    axes[0].set_ylabel("samples of 40")
-    axes[1].legend()
-    figure.tight_layout()
+        axis.legend(fontsize="x-small", loc="upper left")
+
+    # Leave room above the bars for the legends
+    axes[0].set_ylim(0, axes[0].get_ylim()[1] * 1.5)
+    axes[0].set_ylabel(f"samples of {len(values[CORNER_NAMES[0]][FIGURES['p']])}")
+    figure.text(0.5, 0.01, "solid line mean, dashed lines mean - 3 sigma and mean + 3 sigma", ha="center", fontsize="small")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, format="svg", metadata={"Date": None})
     pyplot.close(figure)
 
@@ -116,19 +122,19 @@ def main(argv=None):
     # Read and tabulate
     try:
         values = read_runs(arguments.runs, arguments.samples)
-        lines, within = table(values)
+        lines = table(values)
     except HistogramError as error:
         print(f"pair_histogram: ERROR {error}", file=sys.stderr)
-        return 2
+        return 1
     print(f"pair_histogram: read {arguments.samples} samples at {len(CORNER_NAMES)} corners from {arguments.runs}")
     print("\n".join(lines))
 
     # Plot
     if arguments.plot:
+        Path(arguments.plot).parent.mkdir(parents=True, exist_ok=True)
         plot(values, arguments.plot)
         print(f"pair_histogram: wrote {arguments.plot}")
-    print(f"pair_histogram: {'PASS' if within else 'FAIL'} every mean and 3 sigma within {LIMIT_NA:g} nA")
-    return 0 if within else 1
+    return 0
 
 
 if __name__ == "__main__":

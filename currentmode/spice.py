@@ -4,11 +4,18 @@ import math
 import os
 import re
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 # Kit files
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICE_INIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+# Sign-off corners
+LIMITS_FILE = Path(__file__).resolve().parents[1] / "signoff" / "primitives.limits.toml"
+CORNER_NAMES = ("typ", "slow", "fast")
 
 # Log patterns; an index past a vector's end only warns, and then reads a wrong value
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
@@ -20,6 +27,55 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep
 
 class SpiceError(RuntimeError):
     """A run or a log that gives no usable values"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def label(self):
+        return f"{self.name} ({self.process}, {self.temp:g} C)"
+
+
+# Corners
+
+def read_corners(path=LIMITS_FILE, error=SpiceError):
+    """Read the typ, slow and fast corners from the sign-off limits, raising the given error class"""
+    try:
+        with open(path, "rb") as handle:
+            entries = {entry.get("name"): entry for entry in tomllib.load(handle).get("corner", [])}
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"cannot read {path}: {failure}") from None
+    missing = [name for name in CORNER_NAMES if name not in entries]
+    if missing:
+        raise error(f"{path} holds no corner {', '.join(missing)}")
+    corners = []
+    for name in CORNER_NAMES:
+        entry = entries[name]
+        try:
+            corners.append(Corner(name, str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as failure:
+            raise error(f"{path}: corner {name} has no usable process, vdd and temp ({failure!r})") from None
+    return corners
+
+
+# Netlists
+
+def subcircuit_ports(text, cell):
+    """Return the ports of .subckt CELL in a netlist, joining continuation lines, or None"""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    return None
+
+
+# Logs
 
 
 def read_values(text, names, error=SpiceError):

@@ -39,34 +39,43 @@ def test_sample_log_reads(tmp_path):
     assert values["typ"]["n_error_na"] == [-0.41449] * 3
 
 
-def test_worst_side_both_orders():
-    # A negative mean makes the low side worse, a positive one the high side
-    mean, sigma, worst = pair_histogram.summary([-1.0, -0.8, -0.6])
-    assert worst == pytest.approx(mean - 3 * sigma) and worst < 0
-    mean, sigma, worst = pair_histogram.summary([0.6, 0.8, 1.0])
-    assert worst == pytest.approx(mean + 3 * sigma) and worst > 0
+def test_summary_by_hand():
+    # Three samples 0.2 apart have a mean of the middle one and a sigma of 0.2
+    mean, sigma = pair_histogram.summary([0.6, 0.8, 1.0])
+    assert mean == pytest.approx(0.8) and sigma == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("shift,within", [(2.999, True), (3.001, False), (-3.001, False)])
-def test_limit(shift, within):
-    # Sigma 0.1 about a mean of shift - 0.3, so mean and 3 sigma reach shift on one side
-    sign = 1 if shift > 0 else -1
-    centre = shift - sign * 0.3
-    numbers = [centre - 0.1, centre, centre + 0.1]
-    values = {corner: {"p_error_na": numbers, "n_error_na": [0.0, 0.01, -0.01]} for corner in pair_histogram.CORNER_NAMES}
-    _, result = pair_histogram.table(values)
-    assert result is within
+@pytest.mark.parametrize("numbers", [[1.0], [0.1, float("nan")]], ids=["one sample", "nan"])
+def test_summary_needs_two_finite_samples(numbers):
+    with pytest.raises(pair_histogram.HistogramError):
+        pair_histogram.summary(numbers)
 
 
-def test_over_limit_fails_the_run(tmp_path):
+def test_table_gives_both_sides():
+    values = {corner: {"p_error_na": [-1.0, -0.8, -0.6], "n_error_na": [0.6, 0.8, 1.0]}
+              for corner in pair_histogram.CORNER_NAMES}
+    lines = pair_histogram.table(values)
+    print("\n".join(lines))
+    assert lines[0] == "| Pair | Corner | Mean (nA) | Sigma (nA) | Mean - 3 sigma (nA) | Mean + 3 sigma (nA) |"
+    assert lines[2] == "| pair_p | typ | -0.800 | 0.200 | -1.400 | -0.200 |"
+    assert lines[7] == "| pair_n | fast | +0.800 | 0.200 | +0.200 | +1.400 |"
+
+
+def test_large_errors_are_listed_not_judged(tmp_path, capsys):
+    # Errors past any limit still give a table and exit 0; signoff judges the rows
     write_runs(tmp_path, value=lambda corner, sample: 3.2 + 0.01 * sample)
-    assert pair_histogram.main([str(tmp_path), "--samples", "3"]) == 1
+    assert pair_histogram.main([str(tmp_path), "--samples", "3", "--plot", str(tmp_path / "plot" / "pair.svg")]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "| pair_p | typ | +3.220 | 0.010 | +3.190 | +3.250 |" in output
+    assert "PASS" not in output and "FAIL" not in output
+    assert (tmp_path / "plot" / "pair.svg").read_text().startswith("<?xml")
 
 
 @pytest.mark.parametrize("case", ["run_garbled.txt", "run_missing_figure.txt", "run_error.txt"])
 def test_bad_log_fails(tmp_path, case, capsys):
     write_runs(tmp_path, replace={("slow", 2): CASES / case})
-    assert pair_histogram.main([str(tmp_path), "--samples", "3"]) == 2
+    assert pair_histogram.main([str(tmp_path), "--samples", "3"]) == 1
     print(capsys.readouterr().err)
 
 
@@ -84,5 +93,12 @@ def test_missing_log_fails(tmp_path):
         pair_histogram.read_runs(tmp_path, samples=3)
 
 
-def test_missing_folder_fails(tmp_path):
-    assert pair_histogram.main([str(tmp_path / "none")]) == 2
+def test_missing_folder_fails(tmp_path, capsys):
+    assert pair_histogram.main([str(tmp_path / "none")]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_missing_sample_fails_the_run(tmp_path):
+    write_runs(tmp_path)
+    shutil.rmtree(tmp_path / "slow_sample_1")
+    assert pair_histogram.main([str(tmp_path), "--samples", "3"]) == 1
