@@ -103,13 +103,13 @@ def check_kind(gate_kind, tap_kind, gates, taps):
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
     print(f"  {tap_kind} polygons: {taps.count()}, closed rings: {len(rings)}")
     if not taps.count():
-        raise CheckFailure(f"{gate_count} {gate_kind} gates have no {tap_kind} ring")
+        raise CheckFailure(f"no {tap_kind} ring around the {gate_count} {gate_kind} gates")
     if not rings:
         raise CheckFailure(f"the {tap_kind} around the {gate_kind} gates is not closed (no {tap_kind} polygon has a hole)")
 
     # Find the rings whose holes hold the gates
-    # A bank of several parts has a ring for each part, so each gate may lie
-    # in the hole of any closed ring of its kind.
+    # A cell drawn from several parts may have a ring for each part, so each
+    # gate may lie in the hole of any closed ring of its kind.
     holes = db.Region()
     for ring in rings:
         holes += ring_holes(ring)
