@@ -153,7 +153,8 @@ def read_netlist(path):
 def across(values, order):
     """Off current with 1.2 V across in one order, the larger of the two terminal currents
 
-    The two differ by the junction leakage on each side, as in the switch_dc testbench.
+    The two differ by the junction leakage on each side, as in the switch_dc
+    testbench. A's current wins a tie.
     """
     return max(abs(values[f"across_{order}_a_na"]), abs(values[f"across_{order}_b_na"]))
 
@@ -181,7 +182,10 @@ def case_orders(values, case):
 
 
 def hold_worst(values, millivolts):
-    """Worst current at the node with the far side held millivolts above or below it"""
+    """Worst current at the node with the far side held millivolts above or below it
+
+    Of the four cases, above and below in order ab and ba, the first wins a tie.
+    """
     currents = [at_node(values, f"hold{millivolts}{tag}", order) for tag in ("p", "m") for order in ("ab", "ba")]
     return max(currents)
 

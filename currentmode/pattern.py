@@ -267,6 +267,7 @@ def orient(placement, supply):
 
     A dynamic programme over each row picks one of the two orientations of
     every segment, counting a shared junction between touching neighbours.
+    On a tie a segment keeps the orientation it was placed in.
     """
     for pieces in placement.pieces:
         if not pieces:

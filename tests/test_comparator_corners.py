@@ -37,7 +37,7 @@ def test_garbled_log_fails(old, new, message):
 
 
 def test_empty_log_fails():
-    with pytest.raises(comparator_corners.CornerError):
+    with pytest.raises(comparator_corners.CornerError, match="no value for decision_us"):
         comparator_corners.read_figures("")
 
 
@@ -49,10 +49,17 @@ def test_decision_limits(worst, failures):
     assert len(comparator_corners.verdicts([0.2, 0.3, worst, 0.25], SINGLE)) == failures
 
 
-def test_worst_case_in_either_place():
-    # The slow case first and last must both be caught
-    assert comparator_corners.verdicts([0.9, 0.2, 0.2, 0.2], SINGLE)
-    assert comparator_corners.verdicts([0.2, 0.2, 0.2, 0.9], SINGLE)
+@pytest.mark.parametrize("decisions", [[0.95, 0.2, 0.2, 0.85], [0.85, 0.2, 0.2, 0.95]])
+def test_slowest_case_in_either_place(decisions):
+    # Two cases over the share, the slower one first or last
+    failures = comparator_corners.verdicts(decisions, SINGLE)
+    print(decisions, failures)
+    assert failures == ["decision 0.950 us over the plan's 0.8 us a layer"]
+
+
+def test_tied_slowest_cases_fail_once():
+    failures = comparator_corners.verdicts([0.9, 0.2, 0.9, 0.2], SINGLE)
+    assert failures == ["decision 0.900 us over the plan's 0.8 us a layer"]
 
 
 @pytest.mark.parametrize("static,fails", [(99.9, False), (100.1, True)])
@@ -71,6 +78,24 @@ def test_deck_takes_the_condition(tmp_path):
     assert ".param vdd=1.08" in text and ".param ibias=56.5n" in text and ".temp 125" in text
     assert ".param vdd=1.2" not in text and ".param ibias=25n" not in text
     assert "mos_ff" in text
+
+
+@pytest.mark.parametrize("decisions,fastest,slowest", [
+    ([0.25, 0.3, 0.2, 0.28], "0.200", "0.300"),
+    ([0.28, 0.2, 0.3, 0.25], "0.200", "0.300"),
+    ([0.3, 0.3, 0.3, 0.3], "0.300", "0.300"),
+])
+def test_table_takes_the_fastest_and_slowest_case(tmp_path, monkeypatch, capsys, decisions, fastest, slowest):
+    # Stand in for the runs, so that the table row comes from the given decisions
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(".subckt comparator NODE OUT\n.ends\n")
+    single = dict.fromkeys(comparator_corners.SINGLE, 0.5) | SINGLE
+    monkeypatch.setattr(comparator_corners, "conditions", lambda: [comparator_corners.Condition("typ", "tt", 1.2, 27.0, 1.0)])
+    monkeypatch.setattr(comparator_corners, "run_condition", lambda condition, netlist, work: (decisions, single))
+    assert comparator_corners.main(["--netlist", str(netlist), "--out", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert f"| typ | 1 | {fastest} | {slowest} |" in output
 
 
 def test_missing_netlist_fails(tmp_path):

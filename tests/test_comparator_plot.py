@@ -19,10 +19,16 @@ def test_good_waveform_reads():
     assert len(times) == 12 and out[-1] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("case", ["waveform_garbled.txt", "waveform_short.txt", "waveform_time_back.txt",
-                                  "waveform_nan.txt", "waveform_columns.txt", "waveform_missing.txt"])
-def test_bad_waveform_fails(case):
-    with pytest.raises(comparator_plot.PlotError):
+@pytest.mark.parametrize("case, message", [
+    ("waveform_garbled.txt", "line 5 is not numbers"),
+    ("waveform_short.txt", "holds 5 points, too few for a waveform"),
+    ("waveform_time_back.txt", "line 8: time does not rise"),
+    ("waveform_nan.txt", "line 4 is not a time with node and out"),
+    ("waveform_columns.txt", "line 1 is not a time with node and out"),
+    ("waveform_missing.txt", "no waveform"),
+])
+def test_bad_waveform_fails(case, message):
+    with pytest.raises(comparator_plot.PlotError, match=message):
         comparator_plot.read_waveform(CASES / case)
 
 

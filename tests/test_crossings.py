@@ -127,12 +127,25 @@ def test_worst_is_furthest_past_either_limit(values):
     assert verdict.worst == -3.2 and not verdict.met
 
 
+@pytest.mark.parametrize("values,worst,met", [
+    ([-3.5, 3.5], -3.5, False),
+    ([3.5, -3.5], 3.5, False),
+    ([-1.0, 1.0], -1.0, True),
+    ([1.0, -1.0], 1.0, True),
+])
+def test_tie_goes_to_the_first_value(values, worst, met):
+    # Both values lie equally far past, or inside, a limit of their own
+    verdict = crossings.judge("ff_hot", row(low=-3.0, high=3.0), values)
+    print(f"{values}: worst {verdict.worst} {verdict.result}")
+    assert verdict.worst == worst and verdict.met is met
+
+
 def test_stretch_miss_is_marked():
     assert crossings.judge("ff_hot", row(high=5.0, stretch=True), [5.5]).result == "missed (stretch)"
 
 
 def test_no_values_fails():
-    with pytest.raises(crossings.CrossingError):
+    with pytest.raises(crossings.CrossingError, match="no value to judge for bench.figure"):
         crossings.judge("ff_hot", row(high=1.0), [])
 
 

@@ -51,5 +51,32 @@ def test_hand_placed_pair():
 
 @pytest.mark.parametrize("rows", [0, 3, 5])
 def test_rows_that_do_not_divide_fail(rows):
-    with pytest.raises(pattern.PatternError):
+    with pytest.raises(pattern.PatternError, match=f"8 units a device do not split into {rows} rows"):
         pattern.place_pair(pair(8), rows)
+
+
+def oriented(first_nets, second_nets):
+    """Orient two touching two-unit segments in one row and return their nets"""
+    segments = [pattern.Segment([pattern.Unit(name, 1, 1), pattern.Unit(name, 1, 2)], list(nets), [True, False, True])
+                for name, nets in (("DA", first_nets), ("DB", second_nets))]
+    placement = pattern.Placement(1, 4, [[(0, segments[0]), (2, segments[1])]])
+    pattern.orient(placement, "VSS")
+    return [segment.nets for _, segment in placement.pieces[0]]
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (["s", "a", "t"], ["t", "b", "u"], [["s", "a", "t"], ["t", "b", "u"]]),
+    (["s", "a", "t"], ["u", "b", "t"], [["s", "a", "t"], ["t", "b", "u"]]),
+    (["t", "a", "s"], ["t", "b", "u"], [["s", "a", "t"], ["t", "b", "u"]]),
+])
+def test_orient_flips_towards_a_shared_net(first, second, expected):
+    assert oriented(first, second) == expected
+
+
+@pytest.mark.parametrize("first, second", [
+    (["s", "a", "t"], ["t", "b", "s"]),
+    (["s", "a", "t"], ["u", "b", "v"]),
+])
+def test_orient_keeps_the_placed_orientation_on_a_tie(first, second):
+    # Both ways share one net in the first case, and none in the second
+    assert oriented(first, second) == [first, second]

@@ -81,25 +81,25 @@ def test_unequal_samples_in_either_order(reverse):
 
 
 def test_comparison_needs_two_finite_samples_and_a_formula():
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="a sigma needs 2 or more samples, not 1"):
         study.compare([1.0], 1.0)
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="samples hold a value that is not a finite number"):
         study.compare([1.0, float("nan")], 1.0)
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="the formula sigma must be a positive number, not 0.0"):
         study.compare([1.0, 2.0], 0.0)
 
 
 def test_formula_sigma():
     # 25 nA x 40/V x 3.9 mV um x sqrt(2) / 8 um
     assert study.formula_sigma_na(40.0, 3.9, 64.0) == pytest.approx(0.68943, rel=1e-4)
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="gm/Id, AVt and area must be positive"):
         study.formula_sigma_na(0.0, 3.9, 64.0)
 
 
 def test_gm_over_id_from_the_step():
     assert study.gm_over_id(0.3, 0.30025) == pytest.approx(40.0)
     for low, high in ((0.3, 0.3), (0.30025, 0.3), (0.3, float("nan"))):
-        with pytest.raises(study.StudyError):
+        with pytest.raises(study.StudyError, match="the gate voltage does not rise with the current"):
             study.gm_over_id(low, high)
 
 
@@ -130,14 +130,14 @@ def test_bad_log_raises(case, message):
         study.read_values((CASES / case).read_text(), study.pair_names(DEVICES))
 
 
-@pytest.mark.parametrize("log", [
-    "n1_difference_na = nan\n",
-    "n1_difference_na = 1.0\nn1_difference_na = 1.1\n",
-    "n1_difference_na = \n",
-    "",
+@pytest.mark.parametrize("log, message", [
+    ("n1_difference_na = nan\n", "reads nan, which is not a finite number"),
+    ("n1_difference_na = 1.0\nn1_difference_na = 1.1\n", "n1_difference_na was printed twice"),
+    ("n1_difference_na = \n", "reads '', which is not a number"),
+    ("", "no value for n1_difference_na"),
 ], ids=["nan", "twice", "empty", "nothing"])
-def test_bad_value_raises(log):
-    with pytest.raises(study.StudyError):
+def test_bad_value_raises(log, message):
+    with pytest.raises(study.StudyError, match=message):
         study.read_values(log, ["n1_difference_na"])
 
 
@@ -156,7 +156,7 @@ def test_kit_coefficients(tmp_path):
     path.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0041\n")
     with pytest.raises(study.StudyError, match="pmos"):
         study.kit_coefficients(path)
-    with pytest.raises(study.StudyError):
+    with pytest.raises(study.StudyError, match="cannot read the kit's mismatch parameters"):
         study.kit_coefficients(tmp_path / "none.lib")
 
 
@@ -180,9 +180,14 @@ def test_series_starts_just_past_ten_micrometres():
     assert study.geometry("n", 64.0, 64.0 / 30.0 ** 2).series == 3
 
 
-@pytest.mark.parametrize("polarity, area, ratio", [("n", 0.0, 1.0), ("p", 32.0, -1.0), ("x", 32.0, 1.0), ("n", 1e-6, 1.0)])
-def test_bad_geometry_raises(polarity, area, ratio):
-    with pytest.raises(study.StudyError):
+@pytest.mark.parametrize("polarity, area, ratio, message", [
+    ("n", 0.0, 1.0, "area and W/L must be positive"),
+    ("p", 32.0, -1.0, "area and W/L must be positive"),
+    ("x", 32.0, 1.0, "polarity must be n or p, not 'x'"),
+    ("n", 1e-6, 1.0, "rounds to nothing on the 5 nm grid"),
+])
+def test_bad_geometry_raises(polarity, area, ratio, message):
+    with pytest.raises(study.StudyError, match=message):
         study.geometry(polarity, area, ratio)
 
 

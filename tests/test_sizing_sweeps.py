@@ -127,7 +127,7 @@ def test_length_below_the_minimum_raises():
 
 @pytest.mark.parametrize("area, ratio", [(0, 1), (64, 0), (-1, 1)])
 def test_bad_area_or_ratio_raises(area, ratio):
-    with pytest.raises(sweeps.SweepError):
+    with pytest.raises(sweeps.SweepError, match=f"area {area} and ratio {ratio} must both be positive"):
         sweeps.geometry_from_ratio(area, ratio)
 
 
@@ -215,9 +215,14 @@ def test_held_diode_must_carry_its_current(factor, passes):
             sweeps.device_rows("nmos", sweeps.CONDITIONS[0], values)
 
 
-@pytest.mark.parametrize("change", [{"dc_points": 3}, {"dc_points": 5}, {"cgg_7": -1.0}, {"gm_step_7": 0.0}])
-def test_bad_device_values_raise(change):
-    with pytest.raises(sweeps.SweepError):
+@pytest.mark.parametrize("change, message", [
+    ({"dc_points": 3}, "the current step gave 3 points, not 4"),
+    ({"dc_points": 5}, "the current step gave 5 points, not 4"),
+    ({"cgg_7": -1.0}, "Cgg -1 fF must both be positive"),
+    ({"gm_step_7": 0.0}, "gm/Id 0 and Cgg 100 fF must both be positive"),
+])
+def test_bad_device_values_raise(change, message):
+    with pytest.raises(sweeps.SweepError, match=re.escape(message)):
         sweeps.device_rows("nmos", sweeps.CONDITIONS[0], device_values("nmos", change))
 
 

@@ -66,6 +66,10 @@ def test_worst_order_takes_the_larger_either_way():
     assert leakage.worst_order(0.03, 0.02) == ("ab", 0.03)
 
 
+def test_worst_order_tie_goes_to_ab():
+    assert leakage.worst_order(0.03, 0.03) == ("ab", 0.03)
+
+
 @pytest.mark.parametrize("ab, ba", [(-0.5, 0.1), (0.1, float("nan")), (None, 0.1)])
 def test_worst_order_refuses_a_non_magnitude(ab, ba):
     with pytest.raises(leakage.LeakageError, match="no magnitude"):
@@ -80,6 +84,11 @@ def test_across_takes_the_larger_terminal():
     assert leakage.worst_order(*leakage.case_orders(table, "across_1v2")) == ("ab", pytest.approx(0.05))
 
 
+@pytest.mark.parametrize("a, b, larger", [(0.02, -0.05, 0.05), (-0.05, 0.02, 0.05), (0.04, -0.04, 0.04)])
+def test_across_takes_the_larger_terminal_in_either_place(a, b, larger):
+    assert leakage.across(values(across_ab_a_na=a, across_ab_b_na=b), "ab") == pytest.approx(larger)
+
+
 def test_node_current_is_read_at_the_node_terminal():
     # The far terminal carries more, and must not be read
     table = values(vss_ab_a_na=0.01, vss_ab_b_na=-0.9, vss_ba_a_na=-0.8, vss_ba_b_na=0.03)
@@ -91,6 +100,13 @@ def test_node_current_is_read_at_the_node_terminal():
 def test_hold_takes_the_worst_sign_and_order():
     currents = {"hold10p_ab_a_na": -0.001, "hold10m_ab_a_na": 0.004, "hold10p_ba_b_na": 0.002, "hold10m_ba_b_na": -0.003}
     assert leakage.hold_worst(values(**currents), 10) == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("first, last, worst", [(0.005, 0.002, 0.005), (0.002, 0.005, 0.005), (0.005, -0.005, 0.005)])
+def test_hold_worst_first_or_last_and_tied(first, last, worst):
+    # The first and the last of the four cases, the middle two smaller
+    currents = {"hold50p_ab_a_na": first, "hold50p_ba_b_na": 0.001, "hold50m_ab_a_na": 0.001, "hold50m_ba_b_na": last}
+    assert leakage.hold_worst(values(**currents), 50) == pytest.approx(worst)
 
 
 # Node sums against the budgets
@@ -112,9 +128,9 @@ def test_node_cases_follow_the_plan():
 
 
 def test_node_sum_refuses_a_bad_count_or_value():
-    with pytest.raises(leakage.LeakageError):
+    with pytest.raises(leakage.LeakageError, match="at least one switch, not 0"):
         leakage.node_sum(0, 0.1)
-    with pytest.raises(leakage.LeakageError):
+    with pytest.raises(leakage.LeakageError, match="a node sum of nan nA is no magnitude"):
         leakage.meets(float("nan"), 0.3)
 
 
@@ -152,7 +168,7 @@ def test_hand_check_catches_a_factor_of_two():
     assert not leakage.hand_agrees(10.0, 10.0 * (1 - limit * 1.01))[1]
     assert not leakage.hand_agrees(10.0, 20.0)[1]
     assert not leakage.hand_agrees(10.0, 5.0)[1]
-    with pytest.raises(leakage.LeakageError):
+    with pytest.raises(leakage.LeakageError, match="a hand sum of 0.0 nA cannot be compared"):
         leakage.hand_agrees(0.0, 1.0)
 
 

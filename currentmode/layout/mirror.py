@@ -21,12 +21,15 @@ from currentmode.layout.helpers import (
 # ntap1 must be 1 um wide to pass NBL.a.
 
 # Diffusion columns between gates, nm
-END = CONTACT_GATE + CONTACT + CONTACT_ACTIV            # contacted island end, 340
-SHARED = 2 * CONTACT_GATE + CONTACT                     # contacted shared node, 380
-BREAK = 2 * END + ACTIV_SPACE                           # two islands, 890
+END = CONTACT_GATE + CONTACT + CONTACT_ACTIV            # contacted island end
+SHARED = 2 * CONTACT_GATE + CONTACT                     # contacted shared node
+BREAK = 2 * END + ACTIV_SPACE                           # two island ends and their gap
 
 # Every column holds a contact in the dummy rows, so an inner node of a chain
 # is as wide as a shared one. Its diffusion stays uncontacted in the unit rows.
+# An end column, where a row's units stop beside an empty slot, is as wide as
+# a break. The last unit's island then ends as far from the empty slot's poly
+# as an outer unit's island from its dummy gate, so both see the same surroundings.
 COLUMN_WIDTH = {"inner": SHARED, "shared": SHARED, "break": BREAK, "end": BREAK, "none": BREAK}
 
 # Array plan, nm
@@ -41,7 +44,7 @@ MAX_TRACKS = 4
 TRUNK = METAL3_WIDTH        # Metal3 trunk
 TRUNK_PITCH = 420
 TRUNK_CLEARANCE = 300     # trunks keep their Via2 clear of the Via1 columns
-STUB_END = VIA // 2 + VIA_ENDCAP                        # Metal2 beyond a via centre, 145
+STUB_END = VIA // 2 + VIA_ENDCAP                        # Metal2 beyond a via centre
 STUB_SPACE = METAL2_SPACE
 STUB_MIN = METAL2_MIN_LENGTH  # Metal2 stub at the track width
 DIODE_OFFSET = 450        # Via1 beside the reference's Via2 on the gate bus
@@ -51,13 +54,17 @@ GATE_CONTACT_PITCH = 720
 # The dummy rows have their own poly, a comb of fingers over the unit columns
 # joined by a bar beyond the row and tied to the supply, so that every dummy
 # is shorted and LVS drops it. The bottom bar carries the contacts.
-BOTTOM_DUMMY_HIGH = POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP  # below the bottom unit row, 540
+BOTTOM_DUMMY_HIGH = POLY_ENDCAP + POLY_SPACE + POLY_ENDCAP  # below the bottom unit row
 TOP_BAR = 200
 BOTTOM_BAR = CONTACT + 2 * POLY_OVER_CONTACT           # one contact row
 RING_MARGIN = 100         # taken beyond every spacing rule of the ring
 NWELL_MARGIN = 60
 PIN = 400
 
+# Greatest ratio of a cell's long side to its short side in the search over
+# array shapes, so that a long strip of units, awkward to place in the tree,
+# never wins on area alone. It must admit pair_p, whose two-unit devices allow
+# only a single row, and 8 leaves a margin above that shape.
 ASPECT_LIMIT = 8.0
 
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The comparator decides which of two currents on its node is larger. A PMOS copy sources one current into NODE and an NMOS copy sinks the other, so NODE integrates their difference on its own capacitance and moves towards the rail of the larger current. OUT then follows the select: with MAX high, OUT is high when the sourced current is the larger, and with MAX low, OUT is high when the sunk current is the larger. In both modes a high OUT means that the source-side input wins, as the tree's enables expect.
+The comparator decides which of two currents on its node is larger. A PMOS copy sources one current into NODE and an NMOS copy sinks the other, so NODE integrates their difference on its own capacitance and moves towards the rail of the larger current. OUT then follows the select. With MAX high, OUT is high when the sourced current is the larger. With MAX low, OUT is high when the sunk current is the larger. In both modes a high OUT means that the source-side input wins, as the tree's enables expect.
 
 The first inverter is starved on its NMOS side by a copy of the bias diode, so its threshold is the node voltage at which its PMOS passes the bias current. Its output drives a complementary source-follower pair whose sources sit on NODE. When one current wins, the first inverter's output moves away from the node until one follower carries the difference to its rail, so the node itself stays near the threshold and a decision needs only a small swing of the node. A second inverter, starved in the same way, restores the level. MAX picks a path of three inversions (MIN) or four inversions (MAX) through two tristate inverters onto OUT.
 
@@ -124,4 +124,4 @@ A decision takes the node's capacitance times its swing over the difference curr
 
 The node must rise above the first inverter's threshold by enough to swing the starved inverter's output, which is why the swing at the decision (0.118 V) is larger than the distance from the resting node to the trip point (about 0.045 V). A hand estimate that takes only that distance would read 0.15 us.
 
-The replica's tracking sigma follows from the devices that set a starved inverter's switching point. The switching point is where the PMOS passes the tail current, so it moves with the PMOS's threshold (AVt 2.2 mV um over the root of 0.3 um2, 4.0 mV) and with the tail current, whose mismatch against the bias diode comes from two 1.8 um2 devices (3.9 mV um over the root of 1.8 um2, 2.9 mV each, times gm/Id of about 20 1/V, 5.8 % each, or about 2 mV of the PMOS's gate voltage each). One inverter then spreads by the root of 4.0 squared plus twice 2 squared, 4.9 mV, and the difference of two independent inverters by 1.41 times that, 6.9 mV, against the 7.6 mV that signoff measured.
+The replica's tracking sigma follows from the devices that set a starved inverter's switching point. The switching point is where the PMOS passes the tail current, so it moves with the PMOS's threshold and with the tail current. The PMOS's threshold spreads by AVt 2.2 mV um over the root of 0.3 um2, which is 4.0 mV. The tail current's mismatch against the bias diode comes from two devices of 1.8 um2. The threshold of each spreads by 3.9 mV um over the root of 1.8 um2, which is 2.9 mV, and at a gm/Id of about 20 1/V that moves its current by 5.8 %, or the PMOS's gate voltage by about 2 mV. One inverter then spreads by the root of 4.0 squared plus twice 2 squared, which is 4.9 mV. The difference of two independent inverters spreads by 1.41 times that, 6.9 mV, against the 7.6 mV that signoff measured.
