@@ -19,7 +19,6 @@ MISMATCH_AGREEMENT = 0.25
 
 # Budgets that the table does not set
 SYSTEMATIC_NA = 0.3
-INPUT_STAGE_DROP_V = 0.1
 PIN_SUPPLY_V = 1.08
 OFFSET_CURRENT_NA = 25.0
 AVT_MV_UM = {"p": 2.2, "n": 3.9}
@@ -40,17 +39,17 @@ INPUT_BANKS = {
 # Each layer's comparator, as the off switches on one side of its node
 OFF_SWITCHES = {1: 0, 2: 1, 3: 3}
 
-# Supply current of the idd bench, parts the table does not set, uA
+# Plan's current table, parts the banks do not set, uA
 SUPPLY_BUDGET_UA = {
     "comparator branches (7)": 0.6,
     "output path and trim4": 0.4,
-    "gate buffers (15, at their bank's current)": 1.5,
-    "regulated input stages (8)": 0.2,
-    "starved first inverters (7)": 0.5,
-    "cascode bias, logic and leakage": 0.2,
+    "NMOS bank followers (7, at most 1.0 uA together at the slow corner)": 1.0,
+    "starved first inverters (7)": 0.4,
+    "logic and leakage at ss 125 C": 0.1,
     "bias cell and start-up": 0.3,
 }
 IDD_INPUT_NA = 100.0
+IDD_MAX_UA = 6.0
 
 
 class SizingError(RuntimeError):
@@ -203,7 +202,7 @@ class Sweeps:
         return self.points[key]
 
     def off_current(self, device, condition, volts):
-        """Largest off current of the geometry in either direction"""
+        """Largest off current of the geometry in either direction, the first row's on a tie"""
         values = [row["off_current_na"] for row in self.leakage
                   if row["polarity"] == device.polarity and row["condition"] == condition
                   and math.isclose(row["width_um"], device.width_um, abs_tol=1e-6)
@@ -214,7 +213,11 @@ class Sweeps:
         return max(values)
 
     def least_leaking(self, polarity, condition, volts):
-        """Geometry whose larger direction leaks least"""
+        """Geometry whose larger direction leaks least
+
+        On a tie the narrower geometry wins, and at equal widths the shorter,
+        whatever the order of the sweep's rows.
+        """
         worst = {}
         for row in self.leakage:
             if row["polarity"] == polarity and row["condition"] == condition and math.isclose(row["volts"], volts):
@@ -226,7 +229,7 @@ class Sweeps:
         return width, length, value
 
     def mismatch_factor(self, polarity):
-        """Largest Monte Carlo sigma over the formula's, at least 1"""
+        """Largest Monte Carlo sigma over the formula's, at least 1, the first row's on a tie"""
         ratios = [row["sigma_na"] / row["formula_na"] for row in self.mismatch if row["polarity"] == polarity]
         if not ratios:
             raise SizingError(f"the mismatch run has no {polarity} rows at -40 C")
@@ -247,7 +250,7 @@ def worst_of(entries, largest=True):
 
 
 def cold_gm_over_id(sweeps, device):
-    """Largest gm/Id at 25 nA at -40 C, which gives the largest error"""
+    """Largest gm/Id at 25 nA at -40 C, which gives the largest error, the first condition's on a tie"""
     return worst_of((condition, sweeps.point(device, condition, OFFSET_CURRENT_NA)["gm_over_id"])
                     for condition in COLD_CONDITIONS)
 
@@ -261,7 +264,11 @@ def device_sigma_na(sweeps, device, factor=None):
 
 
 def gate_voltages(sweeps, device):
-    """Least gate voltage at 10 nA, and the greatest at 25 and 200 nA, over all conditions"""
+    """Least gate voltage at 10 nA, and the greatest at 25 and 200 nA, over all conditions
+
+    Each is a (condition, volts) entry, and on a tie the condition that comes
+    first in CONDITIONS wins.
+    """
     least = worst_of(((condition, sweeps.point(device, condition, 10.0)["gate_v"]) for condition in CONDITIONS),
                      largest=False)
     greatest = [worst_of((condition, sweeps.point(device, condition, current)["gate_v"]) for condition in CONDITIONS)
@@ -324,9 +331,13 @@ def line_time_constant_us(sweeps, devices):
 
 
 def pin_voltage(sweeps, device):
-    """IN pin voltage at 200 nA and 1.08 V at ss -40 C, below the reference and the input stage"""
-    gate = sweeps.point(device, "ss_cold", 200.0)["gate_v"]
-    return PIN_SUPPLY_V - gate - INPUT_STAGE_DROP_V
+    """IN pin voltage at 200 nA and 1.08 V at ss -40 C
+
+    The pin is the PMOS reference's diode node, so it sits at the supply less
+    the reference's source-gate voltage.
+    """
+    source_gate = sweeps.point(device, "ss_cold", 200.0)["gate_v"]
+    return PIN_SUPPLY_V - source_gate
 
 
 def nmos_gate_voltage(sweeps, device):
@@ -334,7 +345,7 @@ def nmos_gate_voltage(sweeps, device):
 
 
 def supply_current_ua():
-    """Average VDD current of the idd bench: the inputs and feeds, then the plan's other parts"""
+    """Average VDD current of the idd bench by part, the inputs and feed copies counted from the banks"""
     feeds = sum(1 for pmos, nmos in INPUT_BANKS.values() if nmos)
     parts = {"input currents through the PMOS references": len(INPUT_BANKS) * IDD_INPUT_NA * 1e-3,
              f"feed copies into the NMOS banks ({feeds})": feeds * IDD_INPUT_NA * 1e-3}
@@ -472,9 +483,9 @@ def report_text(sweeps, command, commit, table=TABLE, line_tau_us=None):
              "The study sets every device size of the tree from one table. It sweeps sg13_lv_nmos and sg13_lv_pmos "
              "with ngspice at typ, slow and fast and at the crossings ss -40 C and ff 125 C at 1.08 V, runs a pair "
              "Monte Carlo at -40 C, and checks the table against the conditions of the plan (Current-mode MIN/MAX "
-             "tree on IHP SG13G2, sections Inputs and banks, Budgets and Area). The random offset is largest at "
+             "tree on IHP SG13G2, sections Inputs and banks, Budgets, Current and Area). The random offset is largest at "
              "-40 C, where gm/Id is highest, and the gate lines are slowest at ss 125 C.", "",
-             "You run the whole study with `make sizing`, which takes well under a minute on one core. Its "
+             "You run the whole study with `make sizing`, which takes about a minute on one core. Its "
              "sweeps write CSV files in build/sizing, and the conditions at the end of this file are printed on "
              "the terminal too. A condition that fails stays printed here and is listed in signoff/pending.", ""]
     lines += report_body(sweeps, table, line_tau_us)
@@ -520,7 +531,9 @@ def report_body(sweeps, table=TABLE, line_tau_us=None):
     # Margin at lower W/L
     lines += ["", "## Margin at lower W/L", "",
               "Each bank kind is taken at the same gate area and a half and a quarter of its W/L. The offset is layer 3's "
-              "with every bank device of that polarity changed.", "",
+              "with every bank device of that polarity changed. The IN pin is the PMOS reference's diode node at 200 nA, "
+              "1.08 V and ss -40 C, which is the supply less the reference's source-gate voltage. The NMOS gate is the "
+              "reference's gate at 10 nA at ff 125 C.", "",
               "| Device | W/L | W (um) | L (um) | Series | gm/Id at -40 C | Layer 3 offset (nA) | "
               "IN pin or NMOS gate (V) |",
               "|---|---|---|---|---|---|---|---|"]
@@ -542,7 +555,9 @@ def report_body(sweeps, table=TABLE, line_tau_us=None):
 
     # Time constants
     lines += ["", "## Gate line time constants at ss 125 C", "",
-              "A plain diode bank at 25 nA, without its gate buffer. The line holds every device of the bank.", "",
+              "Each bank is taken as a plain diode bank at 25 nA, and its line holds every device of the bank. The tree's "
+              "PMOS banks are plain diodes, as here. Its NMOS banks will drive their line with a follower from the "
+              "reference's drain, which is still to be sized, so their rows give the plain line only.", "",
               "| Bank | Devices | Line capacitance (pF) | Time constant (us) |", "|---|---|---|---|"]
     for name, input_name in (("mirror_p4 (IN1)", "IN1"), ("mirror_p4 with feed (IN2)", "IN2"),
                              ("mirror_p3 (IN4)", "IN4"), ("mirror_p2 (IN8)", "IN8")):
@@ -562,9 +577,13 @@ def report_body(sweeps, table=TABLE, line_tau_us=None):
     # Area and current
     lines += ["", "## Gate area and supply current", "",
               f"The tree's {bank_count()} banks hold {banks_gate_area_um2(table):.0f} um2 of gate against "
-              f"{BANK_GATE_AREA_MAX_UM2:g} um2. The plan counts sixteen banks, but IN1 has no NMOS bank.", "",
-              "| Supply current part | uA |", "|---|---|"]
+              f"{BANK_GATE_AREA_MAX_UM2:g} um2. The plan counts sixteen banks, but IN1 has no NMOS bank.", ""]
     parts = supply_current_ua()
+    lines += ["The supply current parts estimate the average VDD current of the idd bench, eight sines of 100 nA "
+              "mean. The study counts the input currents and the feed copies from the banks and takes the other parts "
+              f"from the plan's current table. The parts add to {sum(parts.values()):.2f} uA, against the specification's "
+              f"{IDD_MAX_UA:g} uA.", "",
+              "| Supply current part | uA |", "|---|---|"]
     for name, value in parts.items():
         lines.append(f"| {name} | {value:.2f} |")
     lines.append(f"| total | {sum(parts.values()):.2f} |")

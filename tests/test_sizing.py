@@ -8,7 +8,7 @@ import pytest
 
 from currentmode import sizing
 
-# A fixed table, so that the hand calculations hold whatever the study's own table says
+# A fixed table, so that the worked calculations hold whatever the study's own table says
 Device = sizing.Device
 TABLE = (
     Device("PMOS reference", "p", 1.8, 18.0, series=2),
@@ -73,9 +73,9 @@ def found(conditions, start):
     return matches
 
 
-# Hand calculation
+# Worked calculations
 
-def test_offset_against_hand_calculation():
+def test_offset_against_worked_calculation():
     # Six devices at gm/Id 25: four PMOS and two NMOS, sigma = 25 nA x 25 x AVt / sqrt(A)
     pmos = 25 * 25 * 2.2e-3 / math.sqrt(1.8 * 18.0)
     nmos = 25 * 25 * 3.9e-3 / math.sqrt(1.2 * 54.0)
@@ -93,7 +93,7 @@ def test_layer_three_counts_three_switch_pairs():
     assert leakage == pytest.approx(3 * (0.02 + 0.02))
 
 
-def test_time_constant_against_hand_calculation():
+def test_time_constant_against_worked_calculation():
     devices, _ = sizing.bank_devices("IN1", TABLE)
     tau, capacitance = sizing.line_time_constant_us(sweeps(gm_over_id=20.0, cgg_per_um2=3.0), devices)
     assert capacitance == pytest.approx(5 * 3.0 * 32.4)
@@ -119,12 +119,54 @@ def test_nmos_gate_limit(gate, passed):
         assert condition.passed is passed
 
 
-@pytest.mark.parametrize("gate, passed", [(0.6801, False), (0.6799, True)])
-def test_pin_limit(gate, passed):
-    # The pin sits at 1.08 V less the reference's gate and 0.1 V for the input stage
-    overrides = {("p", "ss_cold", 200.0): {"gate_v": gate}}
+@pytest.mark.parametrize("source_gate, pin", [(0.605, 0.475), (0.78, 0.3), (0.3, 0.78)])
+def test_pin_is_the_supply_less_the_source_gate_voltage(source_gate, pin):
+    overrides = {("p", "ss_cold", 200.0): {"gate_v": source_gate}}
+    device = sizing.table_device("PMOS reference", TABLE)
+    assert sizing.pin_voltage(sweeps(overrides=overrides), device) == pytest.approx(pin, abs=1e-12)
+
+
+@pytest.mark.parametrize("source_gate, pin, passed", [(0.7801, 0.2999, False), (0.7799, 0.3001, True)])
+def test_pin_limit(source_gate, pin, passed):
+    # The pin sits at 1.08 V less the reference's source-gate voltage, with no stage below it
+    overrides = {("p", "ss_cold", 200.0): {"gate_v": source_gate}}
     (condition,) = found(sizing.conditions(sweeps(overrides=overrides), TABLE), "IN pin")
+    assert condition.figure == pytest.approx(pin, abs=1e-12)
+    assert condition.limit == 0.3
     assert condition.passed is passed
+
+
+def test_pin_without_its_point_fails():
+    rows = [row for row in device_rows()
+            if not (row["polarity"] == "p" and row["condition"] == "ss_cold" and row["current_na"] == 200.0)]
+    study = sizing.Sweeps(rows, leakage_rows(), mismatch_rows())
+    with pytest.raises(sizing.SizingError, match="no point for PMOS reference .* at ss_cold, 200 nA"):
+        sizing.pin_voltage(study, sizing.table_device("PMOS reference", TABLE))
+
+
+# Supply current
+
+def test_supply_total_follows_the_plan():
+    parts = sizing.supply_current_ua()
+    assert parts["input currents through the PMOS references"] == pytest.approx(0.8)
+    assert parts["feed copies into the NMOS banks (7)"] == pytest.approx(0.7)
+    assert parts["NMOS bank followers (7, at most 1.0 uA together at the slow corner)"] == pytest.approx(1.0)
+    assert sum(parts.values()) == pytest.approx(4.3)
+    assert sum(parts.values()) <= sizing.IDD_MAX_UA == 6.0
+
+
+def test_supply_holds_no_set_aside_part():
+    names = " ".join(sizing.supply_current_ua()).lower()
+    for word in ("buffer", "input stage", "cascode"):
+        assert word not in names
+
+
+def test_report_prints_the_supply_total():
+    text = sizing.report_text(sweeps(), "python3 -m currentmode.sizing report", "abc1234", TABLE, 1.0)
+    assert "| total | 4.30 |" in text
+    assert "The parts add to 4.30 uA, against the specification's 6 uA." in text
+    for words in ("gate buffer", "input stage", "cascode"):
+        assert words not in text
 
 
 def test_offset_limit_just_past():
@@ -158,22 +200,73 @@ def test_mismatch_agreement(ratio, passed):
 
 # Worst picks, both orders
 
-@pytest.mark.parametrize("first, second", [(30.0, 20.0), (20.0, 30.0)])
-def test_cold_gm_over_id_takes_the_larger(first, second):
+@pytest.mark.parametrize("entries, largest, picked", [
+    ([("a", 2.0), ("b", 3.0)], True, ("b", 3.0)),
+    ([("a", 3.0), ("b", 2.0)], True, ("a", 3.0)),
+    ([("a", 3.0), ("b", 3.0)], True, ("a", 3.0)),
+    ([("a", 2.0), ("b", 3.0)], False, ("a", 2.0)),
+    ([("a", 3.0), ("b", 2.0)], False, ("b", 2.0)),
+    ([("a", 2.0), ("b", 2.0)], False, ("a", 2.0)),
+])
+def test_worst_of_either_order_and_first_on_a_tie(entries, largest, picked):
+    assert sizing.worst_of(entries, largest) == picked
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(sizing.SizingError, match="no entries to pick a worst from"):
+        sizing.worst_of([])
+
+
+@pytest.mark.parametrize("first, second, picked", [(30.0, 20.0, "ss_cold"), (20.0, 30.0, "fast"), (30.0, 30.0, "ss_cold")])
+def test_cold_gm_over_id_takes_the_larger(first, second, picked):
     overrides = {("p", "ss_cold", 25.0): {"gm_over_id": first}, ("p", "fast", 25.0): {"gm_over_id": second}}
     condition, value = sizing.cold_gm_over_id(sweeps(overrides=overrides), sizing.table_device("PMOS copy", TABLE))
-    assert value == 30.0
-    assert condition == ("ss_cold" if first > second else "fast")
+    assert (condition, value) == (picked, 30.0)
 
 
-@pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
-def test_least_gate_voltage_at_ten_nanoamps(first, second):
+@pytest.mark.parametrize("first, second, picked", [(0.05, 0.2, "slow"), (0.2, 0.05, "ff_hot"), (0.05, 0.05, "slow")])
+def test_least_gate_voltage_at_ten_nanoamps(first, second, picked):
     overrides = {("n", "slow", 10.0): {"gate_v": first}, ("n", "ff_hot", 10.0): {"gate_v": second}}
     least, _, _ = sizing.gate_voltages(sweeps(overrides=overrides), sizing.table_device("NMOS copy", TABLE))
-    assert least[1] == 0.05
+    assert least == (picked, 0.05)
 
 
-@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+@pytest.mark.parametrize("first, second, picked", [(0.6, 0.5, "slow"), (0.5, 0.6, "ff_hot"), (0.6, 0.6, "slow")])
+def test_greatest_gate_voltage_at_two_hundred_nanoamps(first, second, picked):
+    overrides = {("n", "slow", 200.0): {"gate_v": first}, ("n", "ff_hot", 200.0): {"gate_v": second}}
+    _, _, greatest = sizing.gate_voltages(sweeps(overrides=overrides), sizing.table_device("NMOS copy", TABLE))
+    assert greatest == (picked, 0.6)
+
+
+def leaking(narrow, wide, reverse=False):
+    """NMOS leakage rows at 1.2 V, each geometry's drain and source currents given"""
+    rows = [row for row in leakage_rows() if not (row["polarity"] == "n" and row["volts"] == 1.2)]
+    for (width, length), currents in (((0.15, 0.13), narrow), ((0.3, 0.5), wide)):
+        for high, current in zip(("drain", "source"), currents):
+            rows.append({"polarity": "n", "condition": "slow", "width_um": width, "length_um": length,
+                         "high_terminal": high, "volts": 1.2, "off_current_na": current})
+    return rows[::-1] if reverse else rows
+
+
+@pytest.mark.parametrize("narrow, wide, reverse, picked", [
+    ((0.05, 0.4), (0.2, 0.2), False, (0.3, 0.5, 0.2)),
+    ((0.2, 0.2), (0.05, 0.4), False, (0.15, 0.13, 0.2)),
+    ((0.3, 0.2), (0.2, 0.3), False, (0.15, 0.13, 0.3)),
+    ((0.3, 0.2), (0.2, 0.3), True, (0.15, 0.13, 0.3)),
+])
+def test_least_leaking_takes_the_worse_direction(narrow, wide, reverse, picked):
+    # A tie goes to the narrower geometry, whatever the order of the rows
+    study = sizing.Sweeps(device_rows(), leaking(narrow, wide, reverse), mismatch_rows())
+    assert study.least_leaking("n", "slow", 1.2) == picked
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1), (0.3, 0.3)])
+def test_off_current_table_shows_the_worse_direction(first, second):
+    study = sizing.Sweeps(device_rows(), leaking((first, second), (0.01, 0.01)), mismatch_rows())
+    assert "| 0.15 | 0.3 |  |" in sizing.sweep_summary(study)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1), (0.3, 0.3)])
 def test_off_current_takes_the_worse_direction(first, second):
     rows = leakage_rows()
     for row in rows:
@@ -183,7 +276,7 @@ def test_off_current_takes_the_worse_direction(first, second):
     assert study.off_current(sizing.table_device("switch NMOS", TABLE), "slow", 0.6) == 0.3
 
 
-@pytest.mark.parametrize("first, second", [(1.1, 1.2), (1.2, 1.1)])
+@pytest.mark.parametrize("first, second", [(1.1, 1.2), (1.2, 1.1), (1.2, 1.2)])
 def test_mismatch_factor_takes_the_larger(first, second):
     rows = mismatch_rows()
     rows[0]["sigma_na"] = 0.5 * first

@@ -1,10 +1,10 @@
 # Sizing study
 
-This file is written by `python3 -m currentmode.sizing report --sweeps build/sizing --out doc/sizing.md` at commit 099f50e. To change a size, change the size table in currentmode/sizing.py and run `make sizing` again rather than editing this file.
+This file is written by `python3 -m currentmode.sizing report --sweeps build/sizing --out doc/sizing.md` at commit 34e283c with uncommitted changes. To change a size, change the size table in currentmode/sizing.py and run `make sizing` again rather than editing this file.
 
-The study sets every device size of the tree from one table. It sweeps sg13_lv_nmos and sg13_lv_pmos with ngspice at typ, slow and fast and at the crossings ss -40 C and ff 125 C at 1.08 V, runs a pair Monte Carlo at -40 C, and checks the table against the conditions of the plan (Current-mode MIN/MAX tree on IHP SG13G2, sections Inputs and banks, Budgets and Area). The random offset is largest at -40 C, where gm/Id is highest, and the gate lines are slowest at ss 125 C.
+The study sets every device size of the tree from one table. It sweeps sg13_lv_nmos and sg13_lv_pmos with ngspice at typ, slow and fast and at the crossings ss -40 C and ff 125 C at 1.08 V, runs a pair Monte Carlo at -40 C, and checks the table against the conditions of the plan (Current-mode MIN/MAX tree on IHP SG13G2, sections Inputs and banks, Budgets, Current and Area). The random offset is largest at -40 C, where gm/Id is highest, and the gate lines are slowest at ss 125 C.
 
-You run the whole study with `make sizing`, which takes well under a minute on one core. Its sweeps write CSV files in build/sizing, and the conditions at the end of this file are printed on the terminal too. A condition that fails stays printed here and is listed in signoff/pending.
+You run the whole study with `make sizing`, which takes about a minute on one core. Its sweeps write CSV files in build/sizing, and the conditions at the end of this file are printed on the terminal too. A condition that fails stays printed here and is listed in signoff/pending.
 
 ## Size table
 
@@ -34,20 +34,20 @@ The systematic part is the drain matching budget of 0.3 nA and the off switches 
 
 ## Margin at lower W/L
 
-Each bank kind is taken at the same gate area and a half and a quarter of its W/L. The offset is layer 3's with every bank device of that polarity changed.
+Each bank kind is taken at the same gate area and a half and a quarter of its W/L. The offset is layer 3's with every bank device of that polarity changed. The IN pin is the PMOS reference's diode node at 200 nA, 1.08 V and ss -40 C, which is the supply less the reference's source-gate voltage. The NMOS gate is the reference's gate at 10 nA at ff 125 C.
 
 | Device | W/L | W (um) | L (um) | Series | gm/Id at -40 C | Layer 3 offset (nA) | IN pin or NMOS gate (V) |
 |---|---|---|---|---|---|---|---|
-| PMOS reference | 0.1000 | 2 | 20 | 2 | 22.7 | 2.053 | pin 0.375 |
-| PMOS reference | 0.0500 | 1.415 | 28.29 | 3 | 18.1 | 1.863 | pin 0.298 |
-| PMOS reference | 0.0250 | 1 | 40 | 4 | 14.0 | 1.715 | pin 0.193 |
+| PMOS reference | 0.1000 | 2 | 20 | 2 | 22.7 | 2.053 | pin 0.475 |
+| PMOS reference | 0.0500 | 1.415 | 28.29 | 3 | 18.1 | 1.863 | pin 0.398 |
+| PMOS reference | 0.0250 | 1 | 40 | 4 | 14.0 | 1.715 | pin 0.293 |
 | NMOS reference | 0.0114 | 0.8 | 70 | 8 | 18.2 | 2.053 | gate 0.149 |
 | NMOS reference | 0.0057 | 0.565 | 99 | 10 | 14.0 | 1.903 | gate 0.193 |
 | NMOS reference | 0.0029 | 0.4 | 140 | 14 | 10.6 | 1.800 | gate 0.247 |
 
 ## Gate line time constants at ss 125 C
 
-A plain diode bank at 25 nA, without its gate buffer. The line holds every device of the bank.
+Each bank is taken as a plain diode bank at 25 nA, and its line holds every device of the bank. The tree's PMOS banks are plain diodes, as here. Its NMOS banks will drive their line with a follower from the reference's drain, which is still to be sized, so their rows give the plain line only.
 
 | Bank | Devices | Line capacitance (pF) | Time constant (us) |
 |---|---|---|---|
@@ -65,18 +65,19 @@ A transient run of IN1's PMOS bank at ss 125 C, with a 1 % step of its reference
 
 The tree's 15 banks hold 2464 um2 of gate against 2500 um2. The plan counts sixteen banks, but IN1 has no NMOS bank.
 
+The supply current parts estimate the average VDD current of the idd bench, eight sines of 100 nA mean. The study counts the input currents and the feed copies from the banks and takes the other parts from the plan's current table. The parts add to 4.30 uA, against the specification's 6 uA.
+
 | Supply current part | uA |
 |---|---|
 | input currents through the PMOS references | 0.80 |
 | feed copies into the NMOS banks (7) | 0.70 |
 | comparator branches (7) | 0.60 |
 | output path and trim4 | 0.40 |
-| gate buffers (15, at their bank's current) | 1.50 |
-| regulated input stages (8) | 0.20 |
-| starved first inverters (7) | 0.50 |
-| cascode bias, logic and leakage | 0.20 |
+| NMOS bank followers (7, at most 1.0 uA together at the slow corner) | 1.00 |
+| starved first inverters (7) | 0.40 |
+| logic and leakage at ss 125 C | 0.10 |
 | bias cell and start-up | 0.30 |
-| total | 5.20 |
+| total | 4.30 |
 
 ## Switch geometry
 
@@ -214,7 +215,7 @@ A pair at 25 nA with equal drains, 40 samples with the seeds 1 to 40, against th
 ```
 PASS  NMOS reference gate at 10 nA, ff 125 C: 0.149 V (at least 0.1 V)
 PASS  NMOS copy gate at 10 nA, ff 125 C: 0.149 V (at least 0.1 V)
-PASS  IN pin at 200 nA, 1.08 V, ss -40 C: 0.375 V (at least 0.3 V)
+PASS  IN pin at 200 nA, 1.08 V, ss -40 C: 0.475 V (at least 0.3 V)
 PASS  layer 1 offset estimate at -40 C: 1.992 nA (at most 2.3 nA)
 PASS  layer 2 offset estimate at -40 C: 2.012 nA (at most 2.3 nA)
 PASS  layer 3 offset estimate at -40 C: 2.053 nA (at most 2.3 nA)
