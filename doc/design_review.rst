@@ -2,30 +2,49 @@ Design review table
 ===================
 
 This table lists every fault that the design review of the tree plan found in
-its two rounds, the four cases of issue 7, and four cases found while building
-the cells. For each you find what fails, how serious it is, what the plan now
-does about it, which row or run will show that the fix holds, and where that
-stands today. You use it to check that no
-known failure is forgotten before the tree is signed off.
+its three rounds, the four cases of issue 7, and the cases found while building
+the cells. For each you find what fails, how serious it is, how the plan now
+mends it, which row or run will show that the fix holds, and where that stands
+today. You use it to check that no known failure is forgotten before the tree
+is signed off.
 
 The plan is the document Current-mode MIN/MAX tree on IHP SG13G2, and a section
-name in parentheses refers to it. The figures of rows 1 to 21 are those of
-Design review of the tree plan. The cases of issue 7 came from reading the plan
-against the specification, and their figures have not been simulated. Figures
-that the project has measured itself come from its sign-off runs, studies and
-benches, and each row names the document and section that holds them.
+name in parentheses refers to it. The review is the document Design review of
+the tree plan. The figures of rows 1 to 21 and 26 to 39 are the review's. The
+cases of issue 7 came from reading the plan against the specification, and
+their figures have not been simulated. Rows 22 to 25 were found while building
+the cells. The third round took in rows 23 to 25 under the same numbers with a
+fix of its own, so they stand in its section. Figures that the project measured
+itself come from its sign-off runs, studies and benches, and each row names the
+run, or the document and section, that holds them.
+
+After the review's third round the plan set aside the class AB gate buffer
+and the regulated input stage of Release 1. Where a later round replaced an earlier
+fix, the Fix column says so and names the rows that replaced it, and the Status
+gives the standing of the case under the fix that now holds.
 
 Severity follows the review. A blocking case stops the design, a serious case
 must be mended before sign-off, and a minor case costs time or coverage only.
-A row or run named in the Covered by column is either a signoff row, a part of
-the sizing study (``make sizing``), the guard ring check, or a key of the
-project's pending list.
+
+A row or run named in the Covered by column is a signoff row, a part of the
+sizing study (``make sizing``), the guard ring check, a bench of the project
+such as ``make bank-step``, ``make check-leakage`` or the crossing run
+(``make crossings``), or a key of the project's pending list. A signoff row is
+written with the name of its configuration, as in
+``primitives:spec:decision``.
+
+Until the tree's banks are drawn, the plain 10-copy banks mirror_p10 and
+mirror_n10 stand in for them. The specification's copy rows are measured on
+them, and ``make bank-step`` measures their steps, their IN pin, the NMOS gate
+line and their copy error at 0.6 V at the corners and crossings. mirror_tr
+measures them for the stretch rows p_settling and n_settling, which the
+sign-off prints as unmet notes that gate nothing.
 
 Status takes one of five forms.
 
-- Met means that the covering row passes in sign-off today.
-- Open means that the covering row has been run and misses, and its key stands
-  in the pending list.
+- Met means that the covering signoff row passes in the latest sign-off run.
+- Open means that the covering row or run has been run and misses, and its key
+  stands in the pending list.
 - Unbuilt means that the cell, bench, check or fault that covers the case is not
   built yet, and its key stands in the pending list.
 - Handled by the plan means that the fix is a rule of the plan that needs no
@@ -33,6 +52,10 @@ Status takes one of five forms.
 - Study met means that the sizing study's condition passes with the sizes of
   its table (Sizing study, section Conditions), while the sign-off rows of the
   tree that also cover the case are not built yet.
+
+Where the parts of a case stand differently, the Status gives each part its
+own form. The names in parentheses after a form are keys of the pending list
+or signoff rows that pass.
 
 First round
 -----------
@@ -56,23 +79,25 @@ The first round took the plan before any design work.
        1.6 nA at ss 125 C and 3.1 nA at ff 125 C. With mismatch added the
        offset reaches 3.4 to 4.5 nA against 3 nA.
      - blocking
-     - Every copy's drain sits within 50 mV of the reference's drain at the
-       switching point, by cascodes or by a gate buffer that holds the
-       reference's drain there. A replica of the first inverter gives that
-       level. The systematic part may take 0.3 nA (Inputs and banks).
-     - Primitives rows n_copy1 to n_copy10, the project's rows
-       buffered_p_copy1 to 10 and buffered_n_copy1 to 10, the bank step
-       bench's copy error at 25 nA, ``unbuilt:cascode_option``,
+     - The third round replaced the first fix, cascodes or a gate buffer that
+       held the reference's drain at the switching point (rows 24, 33 and
+       37). A copy at SW may now differ from its reference by 0.3 nA at 25 nA
+       at the locked corners. PMOS copies barely depend on their drain at
+       L 20 um, and the follower of an NMOS bank lifts the reference's drain
+       towards SW within the bounds of row 37 (Inputs and banks).
+     - Primitives rows n_copy1 to n_copy10 (copies at 0.6 V), the copy error
+       at 0.6 V of ``make bank-step``, ``unbuilt:tree_banks``, the sizing
+       study's conditions on the follower's lift,
        ``minmax_tree:spec:offset_layer1`` to
-       ``minmax_tree:spec:offset_layer3`` and the crossing run for
+       ``minmax_tree:spec:offset_layer3``, and the crossing run for
        ff 125 C.
-     - Open (``primitives:spec:buffered_p_copy*``). The buffered banks hold
-       the reference's drain within 9 mV of SW and leave at most 0.202 nA
-       of systematic error at 25 nA at every corner and crossing. The
-       buffered NMOS bank meets the copy limit with mismatch (2.35 nA at
-       fast), the buffered PMOS bank misses it (3.92 nA, row 24), and the
-       n_copy rows stay on the plain banks (Multi-copy current mirror,
-       section Buffered banks).
+     - Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``). The specification's n_copy rows
+       pass on the plain mirror_n10 with its copies at 0.6 V (row 12). The
+       drawn class AB banks held their reference's drain within 9 mV of SW
+       and left at most 0.202 nA of systematic error at 25 nA
+       (``make bank-step`` at commit 34e283c), but row 24 set them aside.
    * - 2
      - The plan's random parts of 1.92, 1.92 and 2.39 % add in quadrature to
        3.61 %, not the 3.3 % assumed. A Monte Carlo run at ff -40 C gave a
@@ -83,30 +108,40 @@ The first round took the plan before any design work.
        0.65 nA random sigma. Sizes come from the kit's Monte Carlo, and the
        shared reference and feed copy grow first (Budgets, Offset).
      - The sizing study's pair Monte Carlo at ss -40 C and ff -40 C against
-       the hand formula, its offset condition of at most 2.3 nA at -40 C,
-       and ``minmax_tree:spec:offset_layer1`` to
+       the weak-inversion formula, its offset conditions of at most 2.3 nA at
+       -40 C, primitives rows p_pair and n_pair, and
+       ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``.
-     - Study met. The study's table gives 0.564 nA random sigma and an offset
-       estimate of 1.99 to 2.05 nA at -40 C, and the pair Monte Carlo agrees
-       with the formula within 14 %. The tree rows stay unbuilt.
+     - Study met. The study's table gives 0.564 nA of random sigma and an
+       offset estimate of 1.99 to 2.05 nA at -40 C, and its pair Monte Carlo
+       agrees with the formula within 14 %. The pair rows pass with -0.97 nA
+       (``primitives:spec:p_pair``) and -0.89 nA
+       (``primitives:spec:n_pair``) at fast in the latest sign-off run. The
+       study's table still holds
+       the PMOS device of 40 um2, which the third round shrinks to about
+       13 um2 (row 27). The tree rows stay unbuilt.
    * - 3
      - In MAX mode at ss 125 C, IN8 steps from 15 to 35 nA. Its NMOS bank
        reaches 25 nA only after 2.9 to 3.0 us, layer 1 flips at 4.7 to 5.2 us,
        and OUT settles at 6.2 to 7.1 us against 5 us. IN2, IN4 and IN6 fail
        the same way, and model_output with them.
      - blocking
-     - Both PMOS and NMOS bank lines get a gate buffer with 60 degrees of
-       phase margin. Every input path has a settling budget, 4.7 us in all at
-       ss 125 C. The tree schematic's settling bench runs at ss 125 C for
-       every input before the layout is drawn (Budgets, Settling).
-     - Stretch rows p_settling and n_settling, the sizing study's gate-line
-       time constant at ss 125 C against a transient run, the bank step
-       bench, ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
-     - Open (``bank_step:pmos_settling``, ``bank_step:nmos_settling``,
-       ``bank_step:nmos_margin``). The buffered banks meet the stretch rows
-       with 4.14 us (PMOS) and 4.38 us (NMOS) at slow, but miss the budget's
-       0.8 and 0.5 us, and the NMOS loop keeps 56.5 to 59.8 degrees in three
-       cases (Multi-copy current mirror, section Buffered banks).
+     - The third round replaced the first fix, gate buffers on both bank
+       lines (rows 23, 27, 32 and 39). PMOS banks are plain diodes of devices
+       near W/L 0.05 and about 13 um2. NMOS banks keep W 0.8 um units and
+       get a follower from the reference's drain onto the gate line, on a
+       bias from the bias cell, with a cap_cmim on the drain. The settling
+       budget is stated on the tree's worst path, with a schematic target of
+       4.0 us at slow (Inputs and banks, Budgets, Settling).
+     - ``unbuilt:worst_path``, ``unbuilt:tree_banks``,
+       ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
+       The stretch rows p_settling and n_settling measure the plain
+       mirror_p10 and mirror_n10.
+     - Unbuilt (``unbuilt:worst_path``, ``unbuilt:tree_banks``,
+       ``unbuilt:settling_schematic``). On the plain 10-copy banks the
+       stretch rows read 11.9 to 15.5 us (PMOS) and 21.8 to 33.7 us (NMOS)
+       in the sign-off run at commit bdd219a, and the sign-off prints them
+       as unmet notes that gate nothing.
    * - 4
      - A layer-3 comparator node holds 16 to 29 fF of devices (two on and six
        off switches and the first inverter) and 7 to 12 fF of wire over 50 to
@@ -119,7 +154,10 @@ The first round took the plan before any design work.
      - ``primitives:spec:decision`` with the node loaded to 30 fF,
        ``unbuilt:mima2``, ``unbuilt:klayout_pex`` for the extracted wiring of
        mima2 and the tree, and ``minmax_tree:spec:settling``.
-     - Unbuilt (``primitives:spec:decision``, ``unbuilt:mima2``).
+     - Met (``primitives:spec:decision``) for the comparator, with 0.511 us
+       at slow against 5 us in the latest sign-off run. Unbuilt
+       (``unbuilt:mima2``, ``unbuilt:klayout_pex``) for the node as drawn in
+       mima2 and the tree.
    * - 5
      - At ss 125 C, three off NMOS switches of W 0.5 / L 0.5 um leak 0.97 nA
        each out of a layer-3 node, a 2.65 nA offset before mismatch (3.41 nA
@@ -133,26 +171,34 @@ The first round took the plan before any design work.
        the output node 0.3 nA in all. A dump node at the output's voltage is
        the fallback. The ff 125 C case is run and listed (Switches).
      - The sizing study's off-current sweep over W and L at ss 125 C and
-       ff 125 C, ``primitives:spec:leakage``, ``unbuilt:switch_tg``,
-       ``minmax_tree:spec:offset_layer3``, ``minmax_tree:spec:gain`` and
-       ``unbuilt:crossings``.
-     - Unbuilt (``unbuilt:switch_tg``). The study's sweep picks W 0.15 /
-       L 0.13 um for the NMOS and W 0.15 / L 2 um for the PMOS, and three off
-       pairs leak 0.061 nA from a layer-3 node at ss 125 C. At ff 125 C the
-       NMOS alone leaks 1.55 nA at 0.6 V, so that case stays listed under
-       ``unbuilt:crossings`` until it is mended.
+       ff 125 C, ``primitives:spec:leakage``, the node sums of
+       ``make check-leakage``, ``minmax_tree:spec:offset_layer3``,
+       ``minmax_tree:spec:gain``, and the crossing run with
+       ``crossing:leakage``, ``crossing:layer3_node_leakage`` and
+       ``crossing:output_node_leakage``.
+     - Met (``primitives:spec:leakage``) with 0.040 nA at slow. The sweep
+       picks W 0.15 / L 0.13 um for the NMOS and W 0.15 / L 2 um for the
+       PMOS, and at ss 125 C the three off switches of a layer-3 node leak
+       0.031 nA and the seven off output switches 0.068 nA (Transmission gate
+       switch, section Node leakage in the tree). Open
+       (``crossing:leakage``, ``crossing:layer3_node_leakage``,
+       ``crossing:output_node_leakage``) at ff 125 C and 1.08 V. The tree
+       rows stay unbuilt.
    * - 6
      - The NMOS W/L rule was set at ss 125 C, but the NMOS diode voltage is
        lowest at ff 125 C, at 0.105 V or about three thermal voltages.
      - serious
      - Drain voltage matching takes the diode voltage out of the copy error,
        and the gate voltage rule of row 12 is set at ff 125 C. The crossing
-       run covers ff 125 C at 1.08 V (Specification).
+       run covers ff 125 C at 1.08 V (Specification). Since the third round
+       the NMOS follower must also keep the reference's drain at or above
+       its gate there (row 37).
      - The sizing study's gate condition of at least 0.1 V at 10 nA at
-       ff 125 C, ``unbuilt:nmos_gate_ff125`` and ``unbuilt:crossings``.
+       ff 125 C, the NMOS gate line of ``make bank-step`` at the crossings,
+       the crossing run and ``unbuilt:tree_banks``.
      - Study met. The NMOS bank device of W 0.8 / L 70 um holds 0.149 V at
-       10 nA at ff 125 C. The drawn banks (``unbuilt:nmos_gate_ff125``) and
-       the crossings (``unbuilt:crossings``) are still open.
+       10 nA at ff 125 C. The tree's follower-driven banks stay unbuilt
+       (``unbuilt:tree_banks``).
    * - 7
      - With a nominal gain row only a systematic error is left to trim. If
        the middle code gives +0.4 % and a step is 1 %, a calibration with its
@@ -161,10 +207,11 @@ The first round took the plan before any design work.
      - trim4 is one-sided with a built-in offset, about -8 % at code 0 and
        1 % a step. A reversed step runs the code to an end of its range and
        leaves at least 7 % error at every corner (Trim and calibration).
-     - ``unbuilt:fault_trim_sign``, the calibration's tests with a
-       hand-computed code under ``unbuilt:calibration``, and
-       ``minmax_tree:spec:gain``.
-     - Unbuilt (``unbuilt:trim4``, ``unbuilt:calibration``).
+     - ``unbuilt:fault_trim_sign``, the calibration's tests, whose expected
+       code is computed apart from the calibration, under
+       ``unbuilt:calibration``, and ``minmax_tree:spec:gain``.
+     - Unbuilt (``unbuilt:trim4``, ``unbuilt:calibration``,
+       ``unbuilt:fault_trim_sign``).
    * - 8
      - At ss 125 C an NMOS output copy sinking into OUT at 0.6 V reads +8.8 %
        at 10 nA and +3.1 % at 100 nA. A calibration of the slope alone leaves
@@ -176,7 +223,7 @@ The first round took the plan before any design work.
        calibration).
      - ``minmax_tree:spec:gain``, ``minmax_tree:spec:model_output`` and
        ``unbuilt:calibration``.
-     - Unbuilt (``unbuilt:trim4``).
+     - Unbuilt (``unbuilt:trim4``, ``unbuilt:calibration``).
    * - 9
      - In MAX mode with IN1 and IN2 at 50 nA and the rest at 20 nA, the tree
        may enable IN2 while np.argmax names IN1, so model_winners counts an
@@ -189,9 +236,11 @@ The first round took the plan before any design work.
        input, waits as long as the step's smallest separation needs, and
        judges exact ties by OUT alone (Bench conditions).
      - ``unbuilt:numpy_model`` with its tests of ties in both orders,
-       ``minmax_tree:spec:model_winners``, ``minmax_tree:spec:model_output``
-       and ``unbuilt:fault_swapped_select``.
-     - Unbuilt (``unbuilt:numpy_model``).
+       ``primitives:spec:select``, ``minmax_tree:spec:model_winners``,
+       ``minmax_tree:spec:model_output`` and
+       ``unbuilt:fault_swapped_select``.
+     - Unbuilt (``unbuilt:numpy_model``, ``unbuilt:fault_swapped_select``).
+       The comparator's select row passes (``primitives:spec:select``).
    * - 10
      - If the systematic error stays, the offset needs 2.1 times the device
        area. The tree then needs about 2.3e4 um2 against 2e4 um2, and every
@@ -201,10 +250,11 @@ The first round took the plan before any design work.
        table sets offset at -40 C, settling at 125 C, area and current, and
        area is tracked from the first bank layout (Budgets).
      - The sizing study's size table with its gate area condition of at most
-       2,500 um2 for the sixteen banks, ``unbuilt:dense_banks`` and
-       ``minmax_tree:spec:area``.
-     - Study met. The sixteen banks hold 2,464 um2 of gate against 2,500 um2,
-       and the layout stays unbuilt (``unbuilt:dense_banks``).
+       2,500 um2 for the tree's banks, ``make area``,
+       ``unbuilt:tree_banks`` and ``minmax_tree:spec:area``.
+     - Study met. The fifteen banks hold 2,464 um2 of gate against
+       2,500 um2. Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:area``) for the tree's banks and layout.
    * - 11
      - The wide_copy fault repeats the offset Monte Carlo, which uses most of
        the tree's margin of CI time.
@@ -240,22 +290,30 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        least 0.1 V above VSS at 10 nA at ff 125 C, and keep drain voltage
        matching (Inputs and banks).
      - Primitives rows n_copy1 to n_copy10, the sizing study's gate voltage
-       condition, ``unbuilt:nmos_gate_ff125`` and ``unbuilt:dense_banks``.
-     - Open (``primitives:spec:n_copy*``). The sign-off run of the plain
-       mirrors reads up to 28.18 nA at slow, with the gate at 0.036 V.
+       condition and ``unbuilt:tree_banks``.
+     - Met (``primitives:spec:n_copy1`` to ``primitives:spec:n_copy10``).
+       The plain mirror_n10, eight W 0.8 / L 8.75 um units in series
+       (W/L 0.0114), reads at worst 1.20 nA at fast (n_copy8) in the latest
+       sign-off run. The sizing study holds its gate at 0.149 V at 10 nA at
+       ff 125 C.
    * - 13
      - The first banks give 13 % of their area to gate (704 of 5,386 um2 in
-       mirror_p10, a figure of the sign-off run of the plain mirrors). Sixteen
-       banks drawn that way take 3.35e4 um2, 1.7 times the 2e4 um2 tile,
-       before any comparator.
+       mirror_p10, a figure of the sign-off run of the first mirrors).
+       Sixteen banks drawn that way take 3.35e4 um2, 1.7 times the 2e4 um2
+       tile, before any comparator.
      - blocking
      - Banks are sized in moderate inversion, where gm/Id near 20 instead of
        40 at -40 C gives the same error in a quarter of the area. They are
-       drawn dense with shared wells, rings and dummies, and all banks
-       together take at most 1.0e4 um2 (Budgets, Area).
-     - The sizing study's gate area condition, ``unbuilt:dense_banks`` and
-       ``minmax_tree:spec:area``.
-     - Unbuilt (``unbuilt:dense_banks``).
+       drawn dense, and all banks together take at most 1.0e4 um2, with each
+       NMOS bank's follower beside its array and its capacitor over it
+       (Budgets, Area).
+     - The sizing study's gate area condition, ``make area``,
+       ``unbuilt:tree_banks`` and ``minmax_tree:spec:area``.
+     - Study met for the gate area, 2,464 of 2,500 um2. Unbuilt
+       (``unbuilt:tree_banks``, ``minmax_tree:spec:area``). The fifteen
+       plain banks at the sizes of Release 1 take 6,642 um2 of cells, each
+       in its own ring, before the NMOS banks' followers and capacitors
+       (Multi-copy current mirror, section Area).
    * - 14
      - No cell supplies the bias of the gate buffers, cascodes and starved
        inverters, and a self-biased reference can rest at zero current. Every
@@ -263,8 +321,10 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        rows pass while a real supply ramp may leave the tree off.
      - serious
      - A bias cell with its own start-up circuit joins the cell, current and
-       area tables. A startup bench ramps VDD in 10 us and in 1 ms at every
-       corner and checks the winner and OUT (Bias). This is case 7.1.
+       area tables. It feeds the NMOS banks' followers, the replica inverter
+       and the starved inverters. A startup bench ramps VDD in 10 us and in
+       1 ms at every corner and checks the winner and OUT (Bias). This is
+       case 7.1.
      - ``unbuilt:bias`` and ``unbuilt:startup``.
      - Unbuilt (``unbuilt:bias``, ``unbuilt:startup``).
    * - 15
@@ -272,34 +332,37 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        outside cuts its loop gain tenfold, and at 10 nA the margin falls to
        about 42 degrees even with 30 fF. No pin capacitance was specified.
      - serious
-     - Each IN pin is specified for 0 to 0.5 pF and 10 to 200 nA, and the
-       circuit of row 16 takes the pin out of the loop (Ports of minmax_tree).
+     - The third round replaced the first fix, a pin range of 0 to 0.5 pF
+       behind the input stage of row 16 (rows 26 and 34). No buffer senses
+       the pin. IN is the PMOS bank's diode node, specified for 0 to 50 fF
+       outside, and the datasheet gives the settling time against pin
+       capacitance up to 0.5 pF (Inputs and banks, Ports of minmax_tree).
        This is part of case 7.2.
-     - The bank step bench (``make bank-step``) and
+     - ``unbuilt:bank_bench`` with 0 to 0.5 pF on IN, and
        ``unbuilt:pin_capacitance``.
-     - Unbuilt (``unbuilt:pin_capacitance``). The buffered PMOS bank senses
-       its reference's drain behind the input stage and keeps 60.1 degrees
-       or more with 0 and 0.5 pF on IN at every corner and crossing; the
-       tree's benches do not drive their pins through 0.5 pF yet.
+     - Unbuilt (``unbuilt:bank_bench``, ``unbuilt:pin_capacitance``).
    * - 16
      - With the pin inside the buffer loop, the loop gain spans about 200 to 1
        over 0 to 0.5 pF and 10 to 200 nA. A bank set for 60 degrees at 0.5 pF
        at ss 125 C takes 3.9 us to settle to 5 % against a 0.5 us budget line,
        and at 0 pF the same bank oscillates between 29.9 and 40.4 nA.
      - blocking
-     - A regulated common-gate input stage holds each IN pin at a fixed
-       voltage, so the buffer senses an internal node of known capacitance.
-       The buffer's bias follows its bank's current, and the pin's settling
-       has its own 0.3 us line in the budget (Inputs and banks). This is part
-       of case 7.2.
-     - The bank step bench at 10 and 200 nA with 0 and 0.5 pF at every
-       corner and crossing, the sizing study's IN pin condition of at least
-       0.3 V at 200 nA, 1.08 V and ss -40 C, and
+     - The third round replaced the first fix, a regulated common-gate input
+       stage with a buffer biased from its bank's current (rows 26, 32 and
+       34). The pin is the PMOS bank's gate line, and its settling is part
+       of the tree's worst path (Inputs and banks). This is part of case
+       7.2.
+     - ``unbuilt:bank_bench`` at 10, 25 and 200 nA with 0 to 0.5 pF, the IN
+       pin of ``make bank-step``, the sizing study's IN pin condition of at
+       least 0.3 V at 200 nA, 1.08 V and ss -40 C, and
        ``minmax_tree:spec:settling``.
-     - Open (``bank_step:pmos_settling``, ``bank_step:buffer_current``). The
-       pin holds within 6 mV from 10 to 200 nA and at 0.322 V at 200 nA at
-       ss -40 C and 1.08 V, and the loop keeps 60.1 degrees or more, but a
-       15 to 35 nA step with 0.5 pF settles in 4.06 to 10.55 us.
+     - Unbuilt (``unbuilt:bank_bench``, ``minmax_tree:spec:settling``). The
+       drawn input stage held the pin within 6 mV from 10 to 200 nA, but its
+       buffered PMOS bank took 4.06 to 10.55 us to settle a 15 to 35 nA step
+       with 0.5 pF on IN (``make bank-step`` at commit 34e283c), the case of
+       row 26. The sizing study's pin condition passes at 0.475 V for the
+       plain diode, and ``make bank-step`` reads the plain mirror_p10's pin
+       at 0.475 V at 200 nA, ss -40 C and 1.08 V.
    * - 17
      - All eight inputs share one trim code, though each reaches OUT through
        its own reference and output copy with about 1 % gain sigma. The eight
@@ -311,19 +374,21 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        nominal one (Trim and calibration). This is case 7.3.
      - ``unbuilt:gain_mc``, ``unbuilt:calibration`` and
        ``unbuilt:fault_trim_sign``.
-     - Unbuilt (``unbuilt:gain_mc``, ``unbuilt:trim4``).
+     - Unbuilt (``unbuilt:gain_mc``, ``unbuilt:trim4``,
+       ``unbuilt:calibration``).
    * - 18
      - At ff 125 C an NMOS bank at W/L 0.5 needs its gate below VSS to carry
        25 nA, and 40 mV lower still at 10 nA. The sink copy then stays above
        its reference, and in MAX mode IN2 at 10 nA beats IN1 at 20 nA.
      - serious
      - The rule of row 12, checked at 10 nA. This is case 7.4.
-     - The sizing study's gate voltage condition,
-       ``unbuilt:nmos_gate_ff125`` and ``unbuilt:crossings``.
+     - The sizing study's gate voltage condition, the NMOS gate line of
+       ``make bank-step`` at ff 125 C and 1.08 V, the crossing run and
+       ``unbuilt:tree_banks``.
      - Study met. At W/L 0.5 the sweep puts the NMOS gate at only 0.012 V at
-       10 nA at ff 125 C, and a copy at 0.6 V carries 647 % more than the
-       plain W/L 1.28 reference there. The table's W/L of 0.0114 holds
-       0.149 V. The drawn banks stay open (``unbuilt:nmos_gate_ff125``).
+       10 nA at ff 125 C, and a copy at 0.6 V of a W/L 1.28 bank carries
+       647 % more than its reference there. The table's W/L of 0.0114 holds
+       0.149 V. The tree's banks stay unbuilt (``unbuilt:tree_banks``).
    * - 19
      - A self-biased rhigh reference runs at 1.35 times its typical current at
        the locked slow corner, 2.26 times at the ss and bcs crossing and 0.54
@@ -331,11 +396,13 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        reaches 6.1 uA at slow, and a cap set at the crossing leaves each
        buffer 24 nA at the cold end.
      - serious
-     - Buffers take their bias from their bank's current, every current of
-       the bias cell is budgeted at its worst crossing, and the supply table
-       is rebuilt at 5.2 uA (Inputs and banks, Budgets).
-     - ``minmax_tree:spec:idd`` at every corner, ``unbuilt:crossings`` and
-       ``unbuilt:bias``.
+     - The third round replaced the bias that followed each bank's current
+       with a fixed bias for the seven NMOS followers, at most 1.0 uA
+       together at the slow corner (row 32). Every current of the bias cell
+       is still budgeted at its worst crossing, and the supply table stands
+       at 4.3 uA (Inputs and banks, Budgets, Current).
+     - ``minmax_tree:spec:idd`` at every corner, ``unbuilt:bias`` and
+       ``unbuilt:worst_path`` over the bias spread.
      - Unbuilt (``minmax_tree:spec:idd``, ``unbuilt:bias``).
    * - 20
      - The area plan's NMOS of 1.6 / 40 um holds its gate at only 0.082 V at
@@ -343,8 +410,7 @@ The second round came after the first mirror layouts were measured. Rows 14 to
      - serious
      - NMOS devices take W/L of 0.025 or less. A 1.13 / 56.6 um device in six
        series units has the same area and gives 0.117 V (Inputs and banks).
-     - The sizing study's gate voltage condition and
-       ``unbuilt:nmos_gate_ff125``.
+     - The sizing study's gate voltage condition and ``unbuilt:tree_banks``.
      - Study met. The sweep gives 0.107 V for W/L 0.025 and 0.149 V for the
        table's 0.8 / 70 um in eight series units.
    * - 21
@@ -355,17 +421,19 @@ The second round came after the first mirror layouts were measured. Rows 14 to
      - The check requires every bank device inside a closed ring tied to its
        well's supply, and the fault opens the shared ring beside one input
        bank (Budgets, Area).
-     - The guard ring check with its tests and the planted fault
-       no_guard_ring_mirror, ``unbuilt:guardring_tree`` and
-       ``unbuilt:fault_no_guard_ring``.
+     - The guard ring check with its tests, the planted fault
+       no_guard_ring_mirror of the primitives sign-off,
+       ``unbuilt:guardring_tree`` and ``unbuilt:fault_no_guard_ring``.
      - Unbuilt (``unbuilt:guardring_tree``,
-       ``unbuilt:fault_no_guard_ring``).
+       ``unbuilt:fault_no_guard_ring``). The fault no_guard_ring_mirror is
+       caught in the latest sign-off run.
 
 Second reading of the plan
 --------------------------
 
 Issue 7 holds four cases found by reading the plan against the specification.
-Each matches a finding of the second round, and the plan carries the same fix.
+Each matches a finding of the second round, and the plan carries the same fix,
+as the third round left it.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +455,9 @@ Each matches a finding of the second round, and the plan carries the same fix.
      - serious
      - Matches row 14. The bias cell with its start-up circuit stands in the
        cell, current and area tables, and the startup bench ramps VDD from
-       zero at every corner (Cells, Bias).
+       zero at every corner (Cells, Bias). The third round replaced the
+       fifteen gate buffers with seven NMOS followers on a fixed bias
+       (row 32).
      - ``unbuilt:bias`` and ``unbuilt:startup``.
      - Unbuilt (``unbuilt:bias``, ``unbuilt:startup``).
    * - 7.2
@@ -397,11 +467,14 @@ Each matches a finding of the second round, and the plan carries the same fix.
        about 42 degrees at 10 nA with 30 fF. The benches drive IN from bare
        sources, so every row passes.
      - serious
-     - Matches rows 15 and 16. The pins are specified for 0 to 0.5 pF and 10
-       to 200 nA, and a regulated input stage keeps the pin out of the loop
-       (Inputs and banks).
-     - The bank step bench and ``unbuilt:pin_capacitance``.
-     - Unbuilt (``unbuilt:pin_capacitance``), as row 15.
+     - Matches rows 15 and 16, whose fix the third round replaced (rows 26
+       and 34). No buffer senses the pin. IN is the PMOS bank's diode node,
+       specified for 10 to 200 nA and 0 to 50 fF outside, and the datasheet
+       gives the settling time against pin capacitance up to 0.5 pF (Inputs
+       and banks).
+     - ``unbuilt:bank_bench`` and ``unbuilt:pin_capacitance``.
+     - Unbuilt (``unbuilt:bank_bench``, ``unbuilt:pin_capacitance``), as
+       row 15.
    * - 7.3
      - All inputs share one trim code. With 65 um2 devices the plan's formula
        gives about 1 % gain sigma at 27 C (27.1 x 2.2 mV x 1.41 / 8.06), and
@@ -413,7 +486,7 @@ Each matches a finding of the second round, and the plan carries the same fix.
        and a gain row with mismatch beside the locked one (Trim and
        calibration).
      - ``unbuilt:gain_mc`` and ``unbuilt:calibration``.
-     - Unbuilt (``unbuilt:gain_mc``).
+     - Unbuilt (``unbuilt:gain_mc``, ``unbuilt:calibration``).
    * - 7.4
      - The plan's figures put the NMOS VGS below 0 V for 25 nA at ff 125 C at
        W/L 0.5, and 40 mV lower at 10 nA, out of reach of a buffer between VSS
@@ -423,21 +496,23 @@ Each matches a finding of the second round, and the plan carries the same fix.
      - serious
      - Matches row 18, and rows 12 and 20. Every NMOS bank holds its gate at
        least 0.1 V above VSS at 10 nA at ff 125 C through a W/L of 0.025 or
-       less, and the buffer's output stage must reach that voltage (Inputs and
-       banks).
-     - The sizing study's gate voltage condition,
-       ``unbuilt:nmos_gate_ff125`` and ``unbuilt:crossings``.
+       less. The first fix also asked the buffer's output stage to reach that
+       voltage. The third round replaced the buffer with a follower, which
+       must keep the reference's drain at or above its gate from 10 to 25 nA
+       (row 37).
+     - The sizing study's gate voltage condition, the crossing run and
+       ``unbuilt:tree_banks``.
      - Study met, as row 18. The sweep shows the case at W/L 0.5 (0.012 V at
-       10 nA at ff 125 C, slightly above VSS rather than below it), and the
-       table's W/L of 0.0114 holds 0.149 V. The buffered NMOS bank's output
-       stage brings its gate line to 0.151 V at 10 nA at ff 125 C and 1.08 V
-       (Multi-copy current mirror, section Buffered banks).
+       10 nA at ff 125 C, just above VSS rather than below it), and the
+       table's W/L of 0.0114 holds 0.149 V. The follower-driven banks stay
+       unbuilt (``unbuilt:tree_banks``).
 
 Found while building the cells
 ------------------------------
 
-These cases came up when the cells and the bank options were measured, and
-they are not findings of the review.
+This case came up when the comparator was measured, and it is not a finding of
+the review. Rows 23 to 25 came up the same way, and they stand in the third
+round, which took them in.
 
 .. list-table::
    :header-rows: 1
@@ -459,81 +534,313 @@ they are not findings of the review.
        (Transresistance comparator, section Corners, crossings and bias
        spread).
      - serious
-     - The gate buffer holds the reference's drain at a switching-point
-       voltage that comes in on a pin, so the copies match wherever the
-       comparator switches. A cascode on every copy was studied and holds
-       the drains within 16 mV at 25 nA, but the kit's gate current of the
-       bank's 11 devices, which a diode-connected reference loses, still
-       leaves the NMOS bank at -0.42 nA at ff 125 C and 1.08 V (Cascode
-       study, section Conclusion).
-     - The bank step bench's drain and copy error figures,
-       ``unbuilt:cascode_option`` and ``minmax_tree:spec:offset_layer1`` to
-       ``minmax_tree:spec:offset_layer3``.
-     - Unbuilt (``unbuilt:cascode_option``). The buffered banks take SW on a
-       pin and hold their reference's drain within 9 mV of it. The tree that
-       joins the replica's SW to the banks is not built.
+     - The first fix, a gate buffer that held the reference's drain at a
+       switching point that came in on a pin, was replaced in the third
+       round (rows 24, 33 and 37). The cascode option was set aside for the
+       gate current of the bank's devices at ff 125 C (Cascode study, section
+       Conclusion). PMOS copies barely depend on their drain voltage at
+       L 20 um. The NMOS bank's follower lifts its reference's drain towards
+       SW by its own gate-source voltage, and the size table bounds that lift
+       (Inputs and banks).
+     - ``unbuilt:tree_banks``, the sizing study's conditions on the
+       follower's lift, ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3`` and the crossing run.
+     - Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``). The replica inverter tracks the
+       comparator's trip point within -23.6 mV at slow in the latest
+       sign-off run (``primitives:spec:replica_tracking``), but no bank of
+       the plan holds its drain at the replica's SW any longer.
+
+Third round
+-----------
+
+The third round came after the bank options of Release 1 were drawn and
+measured, and after a schematic run of the tree's worst path. Rows 23 to 25
+are cases that the project found while building the cells. The review took
+them in under the same numbers and gave them the fix below, and they keep the
+project's figures of the drawn class AB banks, which ``make bank-step`` and the
+sign-off measured at commit 34e283c. The figures of rows 26 to 39 are the
+review's, from its ngspice runs on the schematic, and the wording is the
+project's.
+
+The round set aside the class AB gate buffer and the regulated input stage of
+Release 1. PMOS banks are now plain diodes sized for speed, and NMOS banks keep
+W 0.8 um units and get a follower from the reference's drain onto their gate
+line. The cells mirror_p10_buffered, mirror_n10_buffered, gate_buffer_p,
+gate_buffer_n, input_stage, mirror_p10_array and mirror_n10_array, the bench
+buffered_mc and the project rows buffered_p_copy1 to 10 and buffered_n_copy1
+to 10 left the library, CI and the pending list. You can rebuild them from
+commit 34e283c. No limit of the specification was eased. The plan's own rule
+for the NMOS follower's loop asks 45 degrees rather than 60 at 200 nA
+(row 35).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
    * - 23
-     - The settling budget gives each bank 0.5 us and the IN pin with 0.5 pF
-       0.3 us at ss 125 C, and no studied circuit comes near. The input stage
-       passes a 15 to 35 nA step in 0.25 to 0.35 us with no pin capacitance,
-       but in 6.73 to 10.92 us with 0.5 pF (Input stage study, section Step
-       response). Three time constants of 0.5 pF in 0.3 us need about 5 uS at
-       the pin, against the common-gate device's 0.29 to 0.47 uS at 25 nA. The
-       buffered PMOS bank settles in 1.7 to 3.5 us and the IN8 path in 9.4 to
-       13.2 us (Bank option study, section Results). A class AB buffer that
-       holds the reference's drain with two followers settles a 10-copy bank
-       in 1.83 to 5.91 us, 2.38 to 4.38 us at slow (Gate buffer study,
-       section Step response). A 15 to 35 nA step moves a 10-copy PMOS
-       bank's 2.4 pF gate line by about 40 mV at slow, about 0.1 pC, which
-       takes about 200 nA on average to finish in 0.5 us, more than a buffer
-       biased at its bank's current gives.
+     - The settling budget gave each 10-copy bank 0.5 us to 5 % and the IN
+       pin with 0.5 pF 0.3 us at ss 125 C, and no circuit that the project
+       drew or studied came near. The drawn class AB banks settled 15 to
+       35 nA in 3.20 to 4.91 us (PMOS, 0 pF), 4.06 to 10.55 us (PMOS, 0.5 pF
+       on IN) and 2.86 to 5.04 us (NMOS) at the corners and crossings
+       (``make bank-step`` at commit 34e283c). The input stage passes the
+       step in 0.21 to 0.30 us without pin capacitance but in 2.04 to
+       5.69 us with 0.5 pF (Input stage study, section Step response),
+       because three time constants of 0.5 pF in 0.3 us need about 5 uS at
+       the pin, against the common-gate device's 0.29 to 0.47 uS at 25 nA.
+       The review found the budget stated on banks twice the tree's size,
+       and to 5 % where the decision path needs only the crossing of 25 nA.
      - blocking
-     - Not found yet. The class AB buffer brings the banks near the stretch
-       rows' 5 us but not to 0.5 us. The studies point further to a gate line
-       split among drivers of its own, or a smaller line, which costs
-       matching. The pin's line needs more current in the stage or a
-       different share of the budget.
-     - The bank step bench, the stretch rows p_settling and n_settling and
-       ``minmax_tree:spec:settling``.
-     - Open (``bank_step:pmos_settling``, ``bank_step:nmos_settling``). The
-       drawn buffered banks settle 15 to 35 nA in 3.20 to 4.91 us (PMOS,
-       0 pF), 4.06 to 10.55 us (PMOS, 0.5 pF) and 2.86 to 5.04 us (NMOS) at
-       the corners and crossings, and meet the stretch rows at the locked
-       corners (Multi-copy current mirror, section Buffered banks).
+     - The settling budget is stated on the tree's path, from the banks'
+       crossings of 25 nA through the decisions to the output copy, on a
+       schematic run of IN8's path. It keeps 1 us for extraction and sets a
+       schematic target of 4.0 us at slow (Budgets, Settling).
+     - ``unbuilt:worst_path``, then ``unbuilt:settling_schematic`` and
+       ``minmax_tree:spec:settling`` for every input in both modes.
+     - Unbuilt (``unbuilt:worst_path``, ``unbuilt:settling_schematic``).
    * - 24
-     - The class AB gate buffer adds a random error at the reference's
-       drain, common to every copy of the bank. At balance its output
-       carries no current, so the followers' difference current, which flows
-       into D, is their quiescent current times the mismatch of the four
-       fold mirrors. The drawn buffered PMOS bank reads a mean and 3 sigma of
-       3.51 to 3.92 nA at fast against 3 nA, and the NMOS bank 1.96 to
-       2.35 nA, against 0.97 and 1.20 nA for the plain banks (Multi-copy
-       current mirror, section Copy error with mismatch). The error and
-       the loop's speed both follow the quiescent current and the fold
-       mirrors' size, so at a fixed phase margin they trade one for the
-       other. A build with output mirrors of twice the units, run through
-       buffered_mc and the bank step bench, brought the PMOS bank to
-       3.35 nA and its worst margin from 60.1 to 57.6 degrees, and the
-       buffer study found that 0.3 nA sigma would take a loop about three
-       times slower (Gate buffer study, section Monte Carlo).
+     - The class AB gate buffer adds an error at the reference's drain D
+       that every copy of the bank shares. At balance its output carries no
+       current, so the followers' difference current, which is their
+       quiescent current times the mismatch of the four fold mirrors, flows
+       into D. The drawn buffered PMOS bank read a mean and 3 sigma of 3.51
+       to 3.92 nA at fast against 3 nA, and the NMOS bank 1.96 to 2.35 nA,
+       against 0.97 and 1.20 nA for the plain banks (sign-off at commit
+       34e283c). The error and the loop's speed both follow the quiescent
+       current and the fold mirrors' size, so at a fixed phase margin they
+       trade one for the other, and 0.3 nA of sigma would take a loop about
+       three times slower (Gate buffer study, section What falls short).
      - blocking
-     - Not found yet. A buffer that senses D as a voltage, with its error
-       amplifier's input on a gate, draws no current from D, but its loop
-       holds two integrating nodes and needs a zero (Inputs and banks). The
-       plain banks carry the specification's copy rows meanwhile.
-     - The project's rows buffered_p_copy1 to 10 and buffered_n_copy1 to 10,
-       and ``minmax_tree:spec:offset_layer1`` to
+     - No current leaves D. Whatever drives a gate line senses D with a
+       gate. A follower does, and the review's paired Monte Carlo at fast
+       found 0.03 nA on a PMOS bank and -0.18 nA on the NMOS bank's mean,
+       with no added spread. The PMOS banks stay plain (Inputs and banks).
+     - The copy error with mismatch of the tree's banks with their copies
+       at SW, under ``unbuilt:tree_banks``, and
+       ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``.
-     - Open (``primitives:spec:buffered_p_copy*``).
+     - Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``). The plain banks meet the
+       specification's copy rows (rows 1 and 12).
    * - 25
-     - The buffered banks are large. Side by side with their parts they take
-       8,975 um2 (PMOS) and 8,115 um2 (NMOS) of bounding box, most of it
-       empty, because each buffer is two long rows of 42 or 50 devices
-       (Multi-copy current mirror, section Design of Buffered banks). The
-       tree's fifteen banks drawn so would pass the tile's 2e4 um2 several
-       times over.
+     - The buffered banks are large. Side by side with their parts they took
+       8,975 um2 (PMOS) and 8,115 um2 (NMOS) of bounding box in the sign-off
+       run at commit 34e283c, most of it empty, because each buffer is two
+       long rows of 42 or 50 devices. The tree's fifteen banks drawn so would
+       pass the 1.0e4 um2 of all banks many times over.
+     - blocking
+     - PMOS banks stay plain. An NMOS bank's follower and bias device sit
+       beside the array, and its capacitor lies in the MIM layers over it,
+       about 380 um2 for 0.5 pF (Budgets, Area).
+     - ``make area``, ``unbuilt:tree_banks`` and ``minmax_tree:spec:area``.
+     - Unbuilt (``unbuilt:tree_banks``, ``minmax_tree:spec:area``).
+   * - 26
+     - With 0.5 pF on IN, a regulated common-gate stage needs about 5 uS to
+       settle the pin in 0.3 us, while its device gives at most I/(n UT),
+       about 0.7 uS, at 25 nA.
      - serious
-     - Not found yet. The buffers need a compact layout of more rows, and
-       the parts of a bank a placement that folds them under the array.
-     - ``minmax_tree:spec:area``.
-     - Unbuilt (``minmax_tree:spec:area``).
+     - IN is the PMOS bank's diode node. The pin is specified for 0 to 50 fF
+       outside, which is what the on-chip source of the next phase presents,
+       and the datasheet gives the settling time against pin capacitance up
+       to 0.5 pF (Inputs and banks, Ports of minmax_tree).
+     - ``unbuilt:bank_bench`` with 0, 50 fF and 0.5 pF on IN, and
+       ``unbuilt:pin_capacitance``.
+     - Unbuilt (``unbuilt:bank_bench``, ``unbuilt:pin_capacitance``).
+   * - 27
+     - IN8's path in MAX mode, with comparator nodes at 30 fF and plain diode
+       banks at the sizes of the sizing study, brings the output within 5 %
+       only at 7.29, 8.19 and 9.60 us at fast, typ and slow.
+     - blocking
+     - PMOS units move to W/L near 0.05, and the offset margin pays for a
+       smaller area (a bank of five settles in 5.03 us at slow against
+       7.11 us at W/L 0.1). NMOS banks are driven by a follower (2.21 to
+       3.83 us for a bank of four against 7.60 to 11.7 us plain). Rows 37 to
+       39 correct the first version of this fix, and the plan settles on
+       PMOS devices of about 13 um2 (Inputs and banks).
+     - ``unbuilt:worst_path``, ``unbuilt:tree_banks``,
+       ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
+     - Unbuilt (``unbuilt:worst_path``, ``unbuilt:tree_banks``).
+   * - 28
+     - An NMOS follower on a PMOS bank leaves only 78 mV across the reference
+       at 25 nA at fast. The copy error then reaches +23 % at 10 nA, and the
+       3 sigma band 3.17 nA at 25 nA.
+     - serious
+     - PMOS banks take no follower (Inputs and banks).
+     - ``unbuilt:bank_bench`` at 10 nA, and the copy rows.
+     - Handled by the plan. The plain mirror_p10 meets
+       ``primitives:spec:p_copy1`` to ``primitives:spec:p_copy10`` with
+       0.97 nA at worst, at fast (p_copy2), in the latest sign-off run.
+   * - 29
+     - A PMOS follower with its bulk on VDD puts D, which is the IN pin, at
+       -0.03 V at 200 nA, 1.08 V and ss -40 C.
+     - serious
+     - PMOS banks take no follower (row 34).
+     - The IN pin at 200 nA, 1.08 V and ss -40 C in ``make bank-step`` and
+       in ``unbuilt:bank_bench``, and the sizing study's IN pin condition.
+     - Handled by the plan. Study met for the pin of a plain bank, as
+       row 34.
+   * - 30
+     - An off output copy has its drain at VDD. When its switch closes, the
+       drain kicks the gate line, and the output settles 0.4 to 0.9 us after
+       the last decision (a peak of 42.8 nA for 35 nA at typ with plain
+       banks).
+     - serious
+     - The reserve of the current budget holds a dump node that keeps the
+       off output copies at the output's voltage. A smaller output copy, the
+       first fix, was withdrawn in row 38 (Budgets, Settling and Current).
+     - ``unbuilt:settling_schematic`` and ``minmax_tree:spec:settling``.
+     - Unbuilt (``unbuilt:settling_schematic``).
+   * - 31
+     - With the default integration method the output source's current
+       alternated between +387 and -317 nA from one time point to the next,
+       and with ideal follower biases the tree's operating point failed to
+       converge in five of nine runs.
+     - minor
+     - Every tree bench integrates with the gear method, and where the
+       operating point fails it starts from a precharge with 40 us of
+       settling, which leaves less than 0.2 mV of drift. The review sets
+       this rule (Design review of the tree plan, third round), and the plan
+       does not repeat it.
+     - ``unbuilt:worst_path``, ``unbuilt:settling_schematic`` and every
+       later tree bench.
+     - Unbuilt (``unbuilt:worst_path``, ``unbuilt:settling_schematic``).
+   * - 32
+     - A follower bias that tracks the bank, a trickle plus a copy of the
+       bank's current (25 nA and one unit copy on G, 125 nA at 100 nA),
+       makes IN8's path settle in 4.22, 5.01 and 6.19 us at fast, typ and
+       slow, and in 5.41 to 5.94 us at slow over the bias spread. A trickle
+       of 135 nA reaches only 4.99 us, and it puts the followers at 3.5 uA
+       and IDD at 6.8 uA.
+     - blocking
+     - The tracking bias is dropped. Only NMOS banks take a follower, on a
+       fixed bias from the bias cell, at most 1.0 uA for the seven at the
+       slow corner. The time still missing comes from less gate capacitance
+       (Inputs and banks).
+     - ``unbuilt:worst_path``, ``unbuilt:bias``,
+       ``minmax_tree:spec:idd`` and ``minmax_tree:spec:settling``.
+     - Unbuilt (``unbuilt:worst_path``, ``unbuilt:bias``).
+   * - 33
+     - The NMOS follower's lift does not track SW. Equal inputs with their
+       copies at SW give 0.37 to 0.64 nA of systematic offset at the locked
+       corners, and 0.92 to 1.17 nA at ff 125 C, where D sits only 0.01 V
+       above G. At 200 nA, 1.08 V and ss -40 C the lift puts D at 0.93 V,
+       the PMOS feed copy keeps 0.15 V, and the sink path reads -5.5 %.
+     - serious
+     - The feed copy's accuracy at 200 nA, 1.08 V and ss -40 C is a
+       condition of the size table, which bounds the lift. The ff 125 C case
+       is run at the crossing and listed if it misses. The review first
+       also narrowed the NMOS units, and row 37 withdrew that (Inputs and
+       banks).
+     - The sizing study's conditions (``unbuilt:sizing_conditions``),
+       ``unbuilt:tree_banks``, ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``, and the crossing run.
+     - Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:offset_layer1`` to
+       ``minmax_tree:spec:offset_layer3``, ``unbuilt:sizing_conditions``).
+       The sizing study does not hold the conditions of rows 33 and 37
+       yet.
+   * - 34
+     - No PMOS follower keeps the IN pin at 0.3 V at 200 nA, 1.08 V and
+       ss -40 C. The reference's source-gate voltage, the follower's and
+       0.3 V add up to about 1.3 V, and the best follower, with its bulk on
+       its source and W 20 um, reached 0.07 V.
+     - serious
+     - PMOS banks are plain diodes, whose pin is their gate line, at 0.40 V
+       there at W/L 0.05 (Inputs and banks).
+     - The IN pin of ``make bank-step``, ``unbuilt:bank_bench`` and the
+       sizing study's IN pin condition.
+     - Study met. The sizing study's pin condition passes at 0.475 V with
+       the table's W/L 0.1 device, and ``make bank-step`` reads the plain
+       mirror_p10's pin at 0.475 V there. Unbuilt (``unbuilt:bank_bench``)
+       for the tree's PMOS banks.
+   * - 35
+     - With 100 nA of bias and 0.5 pF the NMOS bank still overshoots 7.9 to
+       12.3 % on a step from 200 to 210 nA, about 56 degrees of margin at
+       fast.
+     - minor
+     - The loop keeps at least 60 degrees from 10 to 35 nA, where the
+       settling row is, and at least 45 degrees up to 200 nA, with the
+       smallest capacitor on D that allows it (Inputs and banks).
+     - The overshoot at 10, 25 and 200 nA in ``unbuilt:bank_bench``.
+     - Unbuilt (``unbuilt:bank_bench``).
+   * - 36
+     - An input at 0 nA leaves the NMOS copy at 1.4 to 2.0 nA 25 to 35 us later.
+       A step from 0 to 35 nA takes 10.4 to 10.9 us to 5 %, and one from 0
+       to 10 nA 19 to 25 us.
+     - minor
+     - Every input of the model sequences stays at 10 nA or more, as the
+       port table says, and the datasheet gives the recovery from 0 nA for
+       the sources of the next phase (Inputs and banks, Ports of
+       minmax_tree).
+     - The model sequences' checker under ``unbuilt:numpy_model``, the
+       recovery from 0 nA in ``unbuilt:bank_bench``, and the tree's
+       datasheet.
+     - Unbuilt (``unbuilt:numpy_model``, ``unbuilt:bank_bench``).
+   * - 37
+     - NMOS units of W 0.3 um behind the follower put D at 1.026 V at 200 nA
+       and leave the PMOS feed copy 0.174 V. The sink path then reads -20.8 %
+       at slow, -4.6 % at typ and -42.9 % at ss -40 C and 1.08 V. In MAX mode
+       at slow, IN2 at 200 nA reaches the comparator as about 158 nA, and IN1
+       at 170 nA wins, outside the admissible set. Units of W 0.8 um read
+       -0.3 % at slow and -7.8 % at ss -40 C and 1.08 V. A wide follower
+       (W 20 um, 50 nA) passes there but puts D below G at ff 125 C, +24.7 %
+       at 25 nA.
+     - blocking
+     - The NMOS units stay at W 0.8 um. The size table holds the sink path
+       within 1 % at 200 nA, and D at or above G from 10 to 25 nA, at the
+       locked corners. The two crossings are run and listed where they miss
+       (Inputs and banks).
+     - The sizing study's conditions (``unbuilt:sizing_conditions``),
+       ``unbuilt:tree_banks``, the crossing run, ``minmax_tree:spec:model_winners`` and
+       ``minmax_tree:spec:model_output``.
+     - Unbuilt (``unbuilt:tree_banks``,
+       ``minmax_tree:spec:model_winners``, ``unbuilt:sizing_conditions``).
+       The sizing study does not hold the two conditions yet.
+   * - 38
+     - An output copy of a quarter of the area at the same W/L (W 0.5 um)
+       reads +8 % at typ and +14 % at fast at 100 nA and +17.9 % at 25 nA at
+       fast, with 2.7 % of sigma, beyond the trim's span of 0.92 to 1.07. The
+       4.29 us of the plan's earlier PMOS run came from a copy of a quarter
+       of the width at the same L, which carries a quarter of the current.
+     - serious
+     - The output copy keeps the unit of the layer copies, and the 4.29 us
+       figure is withdrawn (Inputs and banks).
+     - ``unbuilt:bank_bench``, ``minmax_tree:spec:gain`` and
+       ``minmax_tree:spec:model_output``.
+     - Unbuilt (``unbuilt:bank_bench``, ``minmax_tree:spec:gain``).
+   * - 39
+     - With full-size output copies IN8's path takes 6.57 us at slow with
+       0.5 pF on the NMOS bank's D, 5.35 us with 0.3 pF, and 4.86 us with
+       0.3 pF and W 0.8 um units. Narrower NMOS units are slower in the
+       follower's loop (4.79 against 4.15 us at 0.5 pF), because D's
+       capacitor over the reference's gm sets the dominant pole.
+     - serious
+     - Narrower NMOS units leave the list of levers. The capacitor and the
+       follower's bias come first (0.3 pF still overshoots only 5.6 to 9.9 %
+       at 200 nA), then the offset margin spent on PMOS area. The review's
+       last fallback, an amplifier that holds a PMOS bank's D, settled more
+       slowly than the plain diode and gave way to the smaller PMOS device
+       of about 13 um2 (Budgets, Settling).
+     - ``unbuilt:worst_path``.
+     - Unbuilt (``unbuilt:worst_path``).
+
+With PMOS devices of 12.8 um2 the review's runs of IN8's path settle in 3.02,
+3.43 and 4.08 us at fast, typ and slow, and in 4.00 us at slow with 140 nA of
+follower bias, so the design point sits at the 4.0 us schematic target. One of
+nine runs of IN8's path came to rest with the NMOS bank off, and the plan
+leaves open whether the follower-driven bank has a second stable state. The
+worst-path bench and the startup bench must show that the tree comes up from
+every start (``unbuilt:worst_path``, ``unbuilt:startup``). The review also
+ran power-up without a bias trickle, stability at 10 nA, added capacitance on
+D, the kick of an off copy, PMOS copies at SW, the current at the slow corner,
+the area with the capacitors and the capacitor's plates, and found no fault to
+show.

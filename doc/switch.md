@@ -42,7 +42,7 @@ Run the second command with KLAYOUT_PATH set to `$PDK_ROOT/ihp-sg13g2/libs.tech/
 
 `signoff run signoff/primitives.toml` passes DRC, LVS with sizes and extraction on switch_tg, and an earlier `--only drc,lvs,pex` run of it reported 4 devices and 5 ports matched and 6.0 fF of extracted wiring.
 
-The testbench switch_dc holds EN at 0 V and puts 1.2 V and 0 V on A and B in both orders. For each order it takes the larger of the current that enters at the high side and the current that leaves at the low side. The two differ by the junction leakage of each side, and in the tree the node may face either side. The figures below come from `signoff run signoff/primitives.toml` on the extracted netlist, and `signoff sim signoff/primitives.toml switch_dc --corner CORNER` reads the same.
+The testbench switch_dc holds EN at 0 V and puts VDD and 0 V on A and B in both orders, so the switch sees 1.2 V at the locked corners and 1.08 V at the low-supply crossings. For each order it takes the larger of the current that enters at the high side and the current that leaves at the low side. The two differ by the junction leakage of each side, and in the tree the node may face either side. The figures below come from `signoff run signoff/primitives.toml` on the extracted netlist, and `signoff sim signoff/primitives.toml switch_dc --corner CORNER` reads the same.
 
 | Figure | typ (tt 27 C) | slow (ss 125 C) | fast (ff -40 C) | Specification's limit | Status |
 |---|---|---|---|---|---|
