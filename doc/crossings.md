@@ -1,12 +1,12 @@
 # Primitive cells at the crossings
 
-This file is written by `python benches/crossings.py --netlists build/extracted_crossings --out build/crossings --doc doc/crossings.md`, which `make crossings` runs, at commit 70958b6 with uncommitted changes to tracked files. Do not edit it by hand. Run the command again instead.
+This file is written by `python benches/crossings.py --netlists build/extracted_crossings --out build/crossings --doc doc/crossings.md`, which `make crossings` runs, at commit a3ec42a. Do not edit it by hand. Run the command again instead.
 
 The sign-off judges every primitive cell at three locked corners. The specification also spans -40 to 125 C and 1.08 to 1.32 V, so before the corners count as closed, the shortest bench of each cell family runs once at four crossings of those corners. Each run is nominal, without mismatch, on the extracted netlists. Every figure that a sign-off row judges is held against that row's limits, and a row of 3 sigma over 40 samples is judged here on its nominal value. Without mismatch, the copy and pair errors show only their systematic part. A miss is mended and kept as a row, or listed in the sign-off's pending list.
 
 ## Running the crossings
 
-Run `make crossings` from the repository's root. It extracts the cells that the benches instantiate with `signoff extract` into build/extracted_crossings, runs every bench at every condition in build/crossings and rewrites this file. The script took 1.6 minutes on one core for the results below.
+Run `make crossings` from the repository's root. It extracts the cells that the benches instantiate with `signoff extract` into build/extracted_crossings, runs every bench at every condition in build/crossings and rewrites this file. The script took 1.0 minutes on one core for the results below.
 
 The script exits with 0 when every figure meets its row, with 1 when a figure misses, and with 2 when a run fails or a figure is missing or garbled. It writes this file in every case, so while a miss stands, `make crossings` stops with an error after the file is written. The script prints the same tables.
 
@@ -628,27 +628,27 @@ Each result comes from the run below, whose folder holds its deck (deck.sp) and 
 
 | Condition | Bench | Log | Seconds |
 |---|---|---|---|
-| ss_cold | mirror_mc | build/crossings/ss_cold/mirror_mc/run.log | 6.1 |
-| ss_cold | pair_mc | build/crossings/ss_cold/pair_mc/run.log | 1.0 |
+| ss_cold | mirror_mc | build/crossings/ss_cold/mirror_mc/run.log | 4.4 |
+| ss_cold | pair_mc | build/crossings/ss_cold/pair_mc/run.log | 0.5 |
 | ss_cold | switch_dc | build/crossings/ss_cold/switch_dc/run.log | 0.3 |
-| ss_cold | comparator_tr | build/crossings/ss_cold/comparator_tr/run.log | 11.8 |
-| ss_cold | gates_tr | build/crossings/ss_cold/gates_tr/run.log | 6.1 |
-| ss_cold | replica_dc | build/crossings/ss_cold/replica_dc/run.log | 1.1 |
-| ff_hot | mirror_mc | build/crossings/ff_hot/mirror_mc/run.log | 5.8 |
-| ff_hot | pair_mc | build/crossings/ff_hot/pair_mc/run.log | 0.8 |
-| ff_hot | switch_dc | build/crossings/ff_hot/switch_dc/run.log | 0.3 |
-| ff_hot | comparator_tr | build/crossings/ff_hot/comparator_tr/run.log | 10.0 |
-| ff_hot | gates_tr | build/crossings/ff_hot/gates_tr/run.log | 4.6 |
-| ff_hot | replica_dc | build/crossings/ff_hot/replica_dc/run.log | 1.2 |
-| ff_wcs | mirror_mc | build/crossings/ff_wcs/mirror_mc/run.log | 6.1 |
-| ff_wcs | pair_mc | build/crossings/ff_wcs/pair_mc/run.log | 0.9 |
-| ff_wcs | switch_dc | build/crossings/ff_wcs/switch_dc/run.log | 0.3 |
-| ff_wcs | comparator_tr | build/crossings/ff_wcs/comparator_tr/run.log | 8.9 |
-| ff_wcs | gates_tr | build/crossings/ff_wcs/gates_tr/run.log | 7.3 |
-| ff_wcs | replica_dc | build/crossings/ff_wcs/replica_dc/run.log | 1.3 |
-| ss_bcs | mirror_mc | build/crossings/ss_bcs/mirror_mc/run.log | 5.8 |
-| ss_bcs | pair_mc | build/crossings/ss_bcs/pair_mc/run.log | 0.9 |
+| ss_cold | comparator_tr | build/crossings/ss_cold/comparator_tr/run.log | 10.2 |
+| ss_cold | gates_tr | build/crossings/ss_cold/gates_tr/run.log | 4.4 |
+| ss_cold | replica_dc | build/crossings/ss_cold/replica_dc/run.log | 0.7 |
+| ff_hot | mirror_mc | build/crossings/ff_hot/mirror_mc/run.log | 3.4 |
+| ff_hot | pair_mc | build/crossings/ff_hot/pair_mc/run.log | 0.5 |
+| ff_hot | switch_dc | build/crossings/ff_hot/switch_dc/run.log | 0.2 |
+| ff_hot | comparator_tr | build/crossings/ff_hot/comparator_tr/run.log | 5.6 |
+| ff_hot | gates_tr | build/crossings/ff_hot/gates_tr/run.log | 3.2 |
+| ff_hot | replica_dc | build/crossings/ff_hot/replica_dc/run.log | 0.6 |
+| ff_wcs | mirror_mc | build/crossings/ff_wcs/mirror_mc/run.log | 3.3 |
+| ff_wcs | pair_mc | build/crossings/ff_wcs/pair_mc/run.log | 0.5 |
+| ff_wcs | switch_dc | build/crossings/ff_wcs/switch_dc/run.log | 0.2 |
+| ff_wcs | comparator_tr | build/crossings/ff_wcs/comparator_tr/run.log | 6.1 |
+| ff_wcs | gates_tr | build/crossings/ff_wcs/gates_tr/run.log | 3.3 |
+| ff_wcs | replica_dc | build/crossings/ff_wcs/replica_dc/run.log | 0.7 |
+| ss_bcs | mirror_mc | build/crossings/ss_bcs/mirror_mc/run.log | 3.3 |
+| ss_bcs | pair_mc | build/crossings/ss_bcs/pair_mc/run.log | 0.4 |
 | ss_bcs | switch_dc | build/crossings/ss_bcs/switch_dc/run.log | 0.3 |
-| ss_bcs | comparator_tr | build/crossings/ss_bcs/comparator_tr/run.log | 10.0 |
-| ss_bcs | gates_tr | build/crossings/ss_bcs/gates_tr/run.log | 5.3 |
+| ss_bcs | comparator_tr | build/crossings/ss_bcs/comparator_tr/run.log | 6.4 |
+| ss_bcs | gates_tr | build/crossings/ss_bcs/gates_tr/run.log | 3.5 |
 | ss_bcs | replica_dc | build/crossings/ss_bcs/replica_dc/run.log | 0.7 |
