@@ -575,8 +575,12 @@ def document_text(command, chosen, figures, failures, seconds, jobs):
 def write_plot(path, traces):
     """Slowest copy of the PMOS bank's 15 to 35 nA step at 0 pF, one line a condition"""
     import matplotlib
-    matplotlib.use("Agg")
+    matplotlib.use("svg")
     from matplotlib import pyplot
+
+    # Keep the file the same from run to run
+    matplotlib.rcParams["svg.hashsalt"] = "bank_step"
+    matplotlib.rcParams["svg.fonttype"] = "none"
 
     figure, axes = pyplot.subplots(figsize=(8, 4.5))
     for name, (times, current, copy) in traces.items():
@@ -589,7 +593,7 @@ def write_plot(path, traces):
     axes.legend(fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, format="svg")
+    figure.savefig(path, format="svg", metadata={"Date": None})
     pyplot.close(figure)
 
 
