@@ -42,7 +42,9 @@ sign-off prints as unmet notes that gate nothing.
 
 Status takes one of five forms.
 
-- Met means that the covering signoff row passes in the latest sign-off run.
+- Met means that the covering signoff row passes in the sign-off run at
+  commit 80502b2, which every Met status and every unnamed sign-off figure
+  below comes from.
 - Open means that the covering row or run has been run and misses, and its key
   stands in the pending list.
 - Unbuilt means that the cell, bench, check or fault that covers the case is not
@@ -116,7 +118,7 @@ The first round took the plan before any design work.
        offset estimate of 1.99 to 2.05 nA at -40 C, and its pair Monte Carlo
        agrees with the formula within 14 %. The pair rows pass with -0.97 nA
        (``primitives:spec:p_pair``) and -0.89 nA
-       (``primitives:spec:n_pair``) at fast in the latest sign-off run. The
+       (``primitives:spec:n_pair``) at fast. The
        study's table still holds
        the PMOS device of 40 um2, which the third round shrinks to about
        13 um2 (row 27). The tree rows stay unbuilt.
@@ -139,9 +141,9 @@ The first round took the plan before any design work.
        mirror_p10 and mirror_n10.
      - Unbuilt (``unbuilt:worst_path``, ``unbuilt:tree_banks``,
        ``unbuilt:settling_schematic``). On the plain 10-copy banks the
-       stretch rows read 11.9 to 15.5 us (PMOS) and 21.8 to 33.7 us (NMOS)
-       in the sign-off run at commit bdd219a, and the sign-off prints them
-       as unmet notes that gate nothing.
+       stretch rows read 11.94 to 15.50 us (PMOS) and 21.79 to 33.69 us
+       (NMOS) in the sign-off run at commit 80502b2, and the sign-off prints
+       them as unmet notes that gate nothing.
    * - 4
      - A layer-3 comparator node holds 16 to 29 fF of devices (two on and six
        off switches and the first inverter) and 7 to 12 fF of wire over 50 to
@@ -155,7 +157,7 @@ The first round took the plan before any design work.
        ``unbuilt:mima2``, ``unbuilt:klayout_pex`` for the extracted wiring of
        mima2 and the tree, and ``minmax_tree:spec:settling``.
      - Met (``primitives:spec:decision``) for the comparator, with 0.511 us
-       at slow against 5 us in the latest sign-off run. Unbuilt
+       at slow against 5 us. Unbuilt
        (``unbuilt:mima2``, ``unbuilt:klayout_pex``) for the node as drawn in
        mima2 and the tree.
    * - 5
@@ -293,8 +295,8 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        condition and ``unbuilt:tree_banks``.
      - Met (``primitives:spec:n_copy1`` to ``primitives:spec:n_copy10``).
        The plain mirror_n10, eight W 0.8 / L 8.75 um units in series
-       (W/L 0.0114), reads at worst 1.20 nA at fast (n_copy8) in the latest
-       sign-off run. The sizing study holds its gate at 0.149 V at 10 nA at
+       (W/L 0.0114), reads at worst 1.33 nA at fast (n_copy1), and copy 1
+       of mirror_n2 1.51 nA at fast (the project's row n2_copy1). The sizing study holds its gate at 0.149 V at 10 nA at
        ff 125 C.
    * - 13
      - The first banks give 13 % of their area to gate (704 of 5,386 um2 in
@@ -426,7 +428,8 @@ The second round came after the first mirror layouts were measured. Rows 14 to
        ``unbuilt:guardring_tree`` and ``unbuilt:fault_no_guard_ring``.
      - Unbuilt (``unbuilt:guardring_tree``,
        ``unbuilt:fault_no_guard_ring``). The fault no_guard_ring_mirror is
-       caught in the latest sign-off run.
+       caught on the ring check's own finding for mirror_p1, no ntap ring
+       around its gates.
 
 Second reading of the plan
 --------------------------
@@ -548,9 +551,9 @@ round, which took them in.
      - Unbuilt (``unbuilt:tree_banks``,
        ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``). The replica inverter tracks the
-       comparator's trip point within -23.6 mV at slow in the latest
-       sign-off run (``primitives:spec:replica_tracking``), but no bank of
-       the plan holds its drain at the replica's SW any longer.
+       comparator's trip point within -23.6 mV at slow
+       (``primitives:spec:replica_tracking``), but no bank of the plan holds
+       its drain at the replica's SW any longer.
 
 Third round
 -----------
@@ -678,7 +681,7 @@ for the NMOS follower's loop asks 45 degrees rather than 60 at 200 nA
      - ``unbuilt:bank_bench`` at 10 nA, and the copy rows.
      - Handled by the plan. The plain mirror_p10 meets
        ``primitives:spec:p_copy1`` to ``primitives:spec:p_copy10`` with
-       0.97 nA at worst, at fast (p_copy2), in the latest sign-off run.
+       1.03 nA at worst, at fast (p_copy5).
    * - 29
      - A PMOS follower with its bulk on VDD puts D, which is the IN pin, at
        -0.03 V at 200 nA, 1.08 V and ss -40 C.

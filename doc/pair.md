@@ -38,9 +38,9 @@ The generators take the pair's size from PAIR_SIZES in currentmode/records.py an
 
 ## Sign-off figures
 
-The bench pair_mc holds both drains at 0.6 V, sweeps the common gate of each pair and reads DB's current at the point where DA carries 25 nA. The error is DB's current minus 25 nA, so a positive error means that DB carries more. Both currents are read at the same point of the sweep, and the sweep replaces a servo loop on the gate, which can settle on a false point where gate leakage carries the drain current.
+The bench pair_mc holds both drains at 0.6 V, sweeps the common gate of each pair and reads DB's current at the point where DA carries 25 nA. The error is DB's current minus 25 nA, so a positive error means that DB carries more. Both currents are read at the same point of the sweep, which steps 5 mV, so the interpolation error cancels in the difference. The sweep replaces a servo loop on the gate, which can settle on a false point where gate leakage carries the drain current.
 
-The figures below come from `signoff run signoff/primitives.toml` on the extracted cells, with 40 mismatch samples at each corner. The per-corner table and the histogram are written from that run's logs by `.venv/bin/python benches/pair_histogram.py build/signoff/primitives/spec/pair_mc --plot doc/pair_histogram.svg`, which `make datasheet-plots` also runs.
+The figures below come from `signoff run signoff/primitives.toml` at commit 80502b2 on the extracted cells, with 40 mismatch samples at each corner. The per-corner table and the histogram are written from that run's logs by `.venv/bin/python benches/pair_histogram.py build/signoff/primitives/spec/pair_mc --plot doc/pair_histogram.svg`, which `make datasheet-plots` also runs.
 
 | Row | typ | slow | fast | Specification's limit | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/primitives.toml` on the extract
 | pair_p | fast | -0.003 | 0.324 |
 | pair_n | typ | -0.001 | 0.234 |
 | pair_n | slow | -0.000 | 0.176 |
-| pair_n | fast | -0.002 | 0.295 |
+| pair_n | fast | -0.002 | 0.294 |
 
 ![Histogram of the pair error at each corner](pair_histogram.svg)
 
@@ -62,4 +62,4 @@ Both drains sit at the same voltage, so the mean error stays within 0.003 nA and
 
 ## Checks against hand calculation
 
-You can check the sigma with the weak-inversion formula sigma(dI) = 25 nA x (gm/Id) AVt sqrt(2) / sqrt(W L), as for the mirror copies. The sizing study gives gm/Id at 25 nA of 18.9 1/V at typ and 22.7 1/V at fast for the PMOS device (W 2 um, L 20 um), and 14.5 and 18.2 1/V for the NMOS device (W 0.8 um, L 70 um). With the AVt of 2.2 and 3.9 mV um from the budget table of Current-mode MIN/MAX tree on IHP SG13G2 (section Budgets), the formula gives 0.23 and 0.28 nA for pair_p and 0.27 and 0.34 nA for pair_n. The run above measured 0.27 and 0.32 nA, and 0.23 and 0.30 nA. The mirror's one-copy banks, whose copy and reference are the same devices, read 0.23 and 0.27 nA (mirror_p1) and 0.27 and 0.34 nA (mirror_n1) in the mirror datasheet's per-copy table.
+You can check the sigma with the weak-inversion formula sigma(dI) = 25 nA x (gm/Id) AVt sqrt(2) / sqrt(W L), as for the mirror copies. The sizing study gives gm/Id at 25 nA of 18.9 1/V at typ and 22.7 1/V at fast for the PMOS device (W 2 um, L 20 um), and 14.5 and 18.2 1/V for the NMOS device (W 0.8 um, L 70 um). With the AVt of 2.2 and 3.9 mV um from the budget table of Current-mode MIN/MAX tree on IHP SG13G2 (section Budgets), the formula gives 0.23 and 0.28 nA for pair_p and 0.27 and 0.34 nA for pair_n. The run above measured 0.27 and 0.32 nA, and 0.23 and 0.30 nA. The mirror's one-copy banks, whose copy and reference are the same devices, read 0.23 and 0.27 nA (mirror_p1) and 0.27 and 0.34 nA (mirror_n1) in the same run (Mirror copy errors, section Copies).
