@@ -96,7 +96,11 @@ The first round took the plan before any design work.
      - Unbuilt (``unbuilt:tree_banks``,
        ``minmax_tree:spec:offset_layer1`` to
        ``minmax_tree:spec:offset_layer3``). The specification's n_copy rows
-       pass on the plain mirror_n10 with its copies at 0.6 V (row 12). The
+       pass on the plain mirror_n10 with its copies at 0.6 V (row 12), but
+       without mismatch those copies carry 0.302 nA more than the reference
+       at 25 nA at slow, just past the 0.3 nA budget (Open,
+       ``bank_step:nmos_copy_error``, ``make bank-step`` at commit 80502b2).
+       The
        drawn class AB banks held their reference's drain within 9 mV of SW
        and left at most 0.202 nA of systematic error at 25 nA
        (``make bank-step`` at commit 34e283c), but row 24 set them aside.
