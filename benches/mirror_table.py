@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from currentmode import spice  # noqa: E402
 from currentmode.records import mirror_records  # noqa: E402
+from crossings import git_commit  # noqa: E402
 from mirror_deck import BENCH, COPY_VOLTS, REFERENCE_NA, copies_of, row_name  # noqa: E402
 
 # Sign-off run and its values file
@@ -149,19 +149,6 @@ def read_version(path):
     return version.strip()
 
 
-def git_commit():
-    """Return the short commit of the working tree, with a note when it has uncommitted changes"""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise TableError(f"cannot run git: {error}") from None
-    if head.returncode != 0 or status.returncode != 0:
-        raise TableError(f"git cannot read the commit: {(head.stderr or status.stderr).strip()}")
-    note = " with uncommitted changes" if status.stdout.strip() else ""
-    return f"{head.stdout.strip()}{note}"
-
-
 # Document
 
 def signed(value):
@@ -177,7 +164,7 @@ def document_text(records, values, corners, version, commit):
              "mirror_n1 to mirror_n10, at the typ, slow and fast corners. Signoff judges each copy against the "
              "specification's copy limits. This table only lists the figures and judges nothing.", "",
              f"The table is written by `{MAKE_COMMAND}` from the values of `{SIGNOFF_COMMAND}`, signoff {version}, "
-             f"on the {netlists} netlists. It was written at commit {commit}.", ""]
+             f"on the {netlists} netlists. It was written at {commit}.", ""]
 
     # Bench
     lines += ["## Bench", "",
@@ -241,7 +228,7 @@ def main(argv=None):
         version = read_version(arguments.report)
         corners = spice.read_corners(error=TableError)
         commit = git_commit()
-        print(f"mirror_table: {values.samples} samples a corner, signoff {version}, commit {commit}",
+        print(f"mirror_table: {values.samples} samples a corner, signoff {version}, {commit}",
               file=sys.stderr, flush=True)
 
         # Write the table
