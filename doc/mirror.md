@@ -70,7 +70,7 @@ A plain diode bank charges its whole gate line, 2.4 pF in mirror_p10 and 3.9 pF 
 
 ## Per-copy table
 
-Mirror copy errors gives the mean and sigma of every copy of every size at typ, slow and fast. `make mirror-table` writes it from the same run's figures (build/signoff/primitives/spec/values.csv), and it judges nothing. You run it again after each sign-off run whose figures you want to keep.
+Mirror copy errors gives the mean and sigma of every copy of every size at typ, slow and fast. `make mirror-table` writes it from a sign-off run's figures (build/signoff/primitives/spec/values.csv), and it judges nothing. The table in the repository comes from the sign-off run at commit 4533b4f, whose values file is identical to that of the run at 80502b2 above. You run it again after each sign-off run whose figures you want to keep.
 
 | Cell | Worst copy | Corner | Mean (nA) | Sigma (nA) | Mean and 3 sigma (nA) |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 This table gives the mismatch error of every copy of every mirror cell, mirror_p1 to mirror_p10 and mirror_n1 to mirror_n10, at the typ, slow and fast corners. Signoff judges each copy against the specification's copy limits. This table only lists the figures and judges nothing.
 
-The table is written by `make mirror-table` from the values of `signoff run signoff/primitives.toml`, signoff 1.6c, on the layout netlists. It was written at commit 80502b2.
+The table is written by `make mirror-table` from the values of `signoff run signoff/primitives.toml`, signoff 1.6c, on the layout netlists. It was written at commit 4533b4f.
 
 ## Bench
 
