@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/primitives.toml` at commit 8050
 
 ![Histogram of the pair error at each corner](pair_histogram.svg)
 
-Both drains sit at the same voltage, so the mean error stays within 0.003 nA and the rows are set by the random part alone. Both rows keep more than two thirds of the limit as margin. The same run measures pair_p at 403.9 um2 and pair_n at 522.6 um2 of cell area, for 80 and 112 um2 of gate.
+Both drains sit at the same voltage, so the mean error stays within 0.003 nA and the rows are set by the random part alone. pair_n's sigma in this run lies below the hand calculation in the section Checks against hand calculation (0.23 against 0.27 nA at typ, 0.30 against 0.34 nA at fast), because 40 samples give one draw. Use the calculated figures for an offset budget. pair_n then keeps about two thirds of the limit as margin at fast, and pair_p more. The same run measures pair_p at 403.9 um2 and pair_n at 522.6 um2 of cell area, for 80 and 112 um2 of gate.
 
 ## Checks against hand calculation
 
