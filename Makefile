@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT KLAYOUT_PATH
 
-.PHONY: all venv netlists layouts check-guardring check-leakage check-comparator bank-step crossings area mirror-deck mirror-table sizing datasheet-plots test clean
+.PHONY: all venv netlists layouts check-guardring check-widespace check-leakage check-comparator bank-step crossings area mirror-deck mirror-table sizing datasheet-plots test clean
 
 all: venv netlists layouts
 
@@ -40,6 +40,10 @@ layouts:
 # Guard ring check on every built layout
 check-guardring: venv
 	$(VENV_PYTHON) -m currentmode.guardring $(wildcard build/gds/*.gds)
+
+# Wide-line space rules on every built layout, notches inside one polygon included
+check-widespace: venv
+	$(VENV_PYTHON) -m currentmode.widespace $(wildcard build/gds/*.gds)
 
 # Node leakage of the switch against the plan's budgets, the plot kept in build
 check-leakage: venv netlists
@@ -107,6 +111,7 @@ sizing: venv
 test: all
 	$(VENV_PYTHON) -m pytest -v tests
 	$(MAKE) check-guardring
+	$(MAKE) check-widespace
 	$(MAKE) check-leakage
 	$(MAKE) check-comparator
 	$(MAKE) bank-step

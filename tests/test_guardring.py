@@ -3,10 +3,11 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from checkrun import assert_failed, assert_passed, last_line, run_module
 
 # A missing klayout.db fails every test below
 try:
@@ -83,27 +84,15 @@ def write_layout(path, gate_kind="NMOS", tap_kind="ptap", bars=RING.values(), ex
 
 def run_check(*paths):
     """Run the check with Python and return its exit code and output"""
-    command = [sys.executable, "-m", "currentmode.guardring", *map(str, paths)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    print(output)
-    return result.returncode, output
-
-
-def last_line(output):
-    lines = output.strip().splitlines()
-    return lines[-1] if lines else ""
+    return run_module("currentmode.guardring", *paths)
 
 
 def assert_pass(code, output, cell):
-    assert code == 0, output
-    assert last_line(output) == f"guardring PASS {cell}", output
+    assert_passed(code, output, f"guardring PASS {cell}")
 
 
 def assert_fail(code, output, cell, reason):
-    assert code != 0, output
-    assert last_line(output).startswith(f"guardring FAIL {cell}: "), output
-    assert reason in last_line(output), output
+    assert_failed(code, output, f"guardring FAIL {cell}: ", reason)
 
 
 def klayout_program():

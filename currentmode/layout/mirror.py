@@ -416,18 +416,26 @@ class MirrorLayout(Drawing):
         ring_metal_left = plan.hole[0] - RING + RING_METAL_INSET
         ring_metal_right = plan.hole[2] + RING - RING_METAL_INSET
 
-        # Dummy islands at both ends of every unit row, tied to the ring over their far contact
+        # Dummy islands at both ends of every unit row
         for row in range(plan.rows):
             low = plan.row_bottom[row]
             high = low + plan.width
-            for gate, reach in ((plan.dummy_left, ring_metal_left), (plan.dummy_right, ring_metal_right)):
+            for gate in (plan.dummy_left, plan.dummy_right):
                 outer_x = gate - CONTACT_GATE - CONTACT // 2
                 inner_x = gate + DUMMY_LENGTH + CONTACT_GATE + CONTACT // 2
                 self.shape(ACTIV, box(gate - END, low, gate + DUMMY_LENGTH + END, high))
                 self.contact_column(outer_x, low, high, plan.reach)
                 self.contact_column(inner_x, low, high, plan.reach)
-                far = inner_x + STRIPE // 2 if gate == plan.dummy_left else outer_x - STRIPE // 2
-                self.shape(METAL1, box(reach, low - plan.reach, far, high + plan.reach))
+
+        # Tie the dummy islands of all rows to the ring with one plate a side.
+        # A plate for each row would face the next one across the row gap at
+        # 0.18 um, short of the 0.22 um that M1.e asks beside a wide line.
+        plate_low = plan.row_bottom[-1] - plan.reach
+        plate_high = plan.row_bottom[0] + plan.width + plan.reach
+        left_far = plan.dummy_left + DUMMY_LENGTH + CONTACT_GATE + CONTACT // 2 + STRIPE // 2
+        right_far = plan.dummy_right - CONTACT_GATE - CONTACT // 2 - STRIPE // 2
+        self.shape(METAL1, box(ring_metal_left, plate_low, left_far, plate_high))
+        self.shape(METAL1, box(right_far, plate_low, ring_metal_right, plate_high))
 
         # Dummy rows across the whole array, contacted in every column
         middles = [plan.column_middle(k) for k in range(plan.columns + 1)]

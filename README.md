@@ -19,7 +19,7 @@ Run `make` from the repository's root. It sets up `.venv` with the pinned hdl21,
 
 You build the layouts alone with `make layouts`, which runs `klayout -zz -r currentmode/layout/__main__.py -rd out=build/gds`. You can add `-rd cell=NAME[,NAME]` to build some cells only, or `-rd records=FILE` to build from your own JSON records.
 
-Run `make test` to run the tests, the guard ring check on every layout, the switch's node leakage check (`make check-leakage`) and the comparator's run over corners, crossings and bias on its extracted netlist (`make check-comparator`, which calls `signoff extract`), and the plain 10-copy banks' step, pin and gate line bench at the corners and crossings (`make bank-step`, which also calls `signoff extract` and writes build/bank_step/bank_step.md). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies.
+Run `make test` to run the tests, the guard ring check and the wide-line space check on every layout, the switch's node leakage check (`make check-leakage`) and the comparator's run over corners, crossings and bias on its extracted netlist (`make check-comparator`, which calls `signoff extract`), and the plain 10-copy banks' step, pin and gate line bench at the corners and crossings (`make bank-step`, which also calls `signoff extract` and writes build/bank_step/bank_step.md). You can check guard rings yourself with `python3 -m currentmode.guardring CELL.gds ...`, and its `--help` explains the rule it applies. You can check the wide-line space rules yourself with `python3 -m currentmode.widespace CELL.gds ...` (`make check-widespace` for every built layout). It applies the kit's M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR with the values of the kit's DRC rule file, and it also measures the space between two parts of one polygon.
 
 Run `make sizing` to repeat the sizing study. It sweeps the kit's devices with ngspice, runs a pair Monte Carlo, checks the size table against the plan's conditions and writes doc/sizing.md. It takes about a minute and is not part of CI, which runs only the study's tests.
 
@@ -53,7 +53,14 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 | currentmode/sizing.py | the sizing study's size table, conditions and report |
 | currentmode/area.py | area and gate density from signoff's figures |
 | currentmode/guardring.py | the project's guard ring check |
+| currentmode/widespace.py | the project's wide-line space check |
 | benches/ | ngspice testbenches, the per-copy table, the pair histogram, the switch leakage study, the comparator's corner table and plot, the bank step bench, the crossings run, the sizing sweeps, and the schematic studies of the bank options (bank_study, cascode_study, instage_study, buffer_study) |
 | signoff/ | sign-off configurations, the specification's locked limits, the project's per-copy rows and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
 | doc/ | datasheets (doc/mirror.md with doc/mirror_copies.md, doc/pair.md, doc/switch.md, doc/comparator.md, doc/gates.md), the crossings report (doc/crossings.md), the sizing study (doc/sizing.md) and the design review table (doc/design_review.rst) |
+
+## Known issues
+
+The sign-off's DRC runs the kit's KLayout deck, whose rules for the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) measure only between two polygons. Those rules do not measure the space between two parts of one polygon, so a 0.18 um notch between two wide fingers of one net passes the deck, where M1.e asks 0.22 um. The project's wide-line space check measures both and runs in `make test`, and the planted fault dummy_plate_per_row shows that it catches such a notch. The row widespace:kit_deck in signoff/pending keeps this open.
+
+No known rule break stands open in the cells. When a layout breaks a kit rule or a project limit that the sign-off does not show, and it can't be mended, it is listed here by its sign-off name (such as primitives:drc:mirror_n1/M1.e) with its figure.

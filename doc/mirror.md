@@ -4,7 +4,7 @@
 
 A mirror cell holds one reference device and N copies of it, with N from 1 to 10. mirror_pN is a PMOS bank that sources its copies from VDD, and mirror_nN is an NMOS bank that sinks them into VSS. Every copy is its own device with its own output pin, so LVS sees each copy apart and a fault on one copy cannot hide behind another.
 
-The devices are long and narrow, as the sizing study sets them (Sizing study, section Size table). Each device is a chain of series units, split into two halves that sit point-symmetrically about the centre of the array, so the centroid of every device lies at the centre. Units of one half abut on their uncontacted inner diffusion, and the two halves are joined in metal. Neighbouring halves share a contacted diffusion where their nets match. Narrow dummy columns close each unit row, dummy rows with their own shorted poly lie above and below, and a closed tap ring surrounds the array. The ring is four bars of the kit's ntap1 PCell in the NWell for PMOS and of its ptap1 PCell for NMOS, tied to the cell's supply pin. The copy tracks run over the devices on Metal2 and Metal3.
+The devices are long and narrow, as the sizing study sets them (Sizing study, section Size table). Each device is a chain of series units, split into two halves that sit point-symmetrically about the centre of the array, so the centroid of every device lies at the centre. Units of one half abut on their uncontacted inner diffusion, and the two halves are joined in metal. Neighbouring halves share a contacted diffusion where their nets match. Narrow dummy columns close each unit row, one Metal1 plate on each side ties the dummy columns of all rows to the ring, dummy rows with their own shorted poly lie above and below, and a closed tap ring surrounds the array. The ring is four bars of the kit's ntap1 PCell in the NWell for PMOS and of its ptap1 PCell for NMOS, tied to the cell's supply pin. The copy tracks run over the devices on Metal2 and Metal3.
 
 | Cell | Device | Unit | Units a device | W/L | Gate area a device |
 |---|---|---|---|---|---|

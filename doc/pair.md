@@ -4,7 +4,7 @@
 
 A pair cell holds two matched devices, DA and DB, each with its own gate and drain and both on one common source S. pair_p is built from sg13_lv_pmos and pair_n from sg13_lv_nmos. You use the cell as the input pair of an amplifier, with S on a tail current, or as two matched current sources, with S on the supply and both gates on one line.
 
-Each device is the bank copy's device of the sizing study (Sizing study, section Size table), so a pair matches as well as two copies of one bank. The device's run of series units is cut into pieces that are placed in rows of A B B A, with DA in the outer quarters of every row and DB in the inner quarters. Every column holds one device through all rows, because its gate poly runs through them, and both devices fill point-symmetric slots, so both centroids lie at the centre of the array. Where DB's two pieces of a row abut, they share their uncontacted inner node, and every other cut is joined in metal. Narrow dummy columns close each row, dummy rows with their own shorted poly lie above and below, and a closed tap ring of the kit's ntap1 (PMOS) or ptap1 (NMOS) PCell surrounds the array. The gates have a Metal1 bus each above the top row.
+Each device is the bank copy's device of the sizing study (Sizing study, section Size table), so a pair matches as well as two copies of one bank. The device's run of series units is cut into pieces that are placed in rows of A B B A, with DA in the outer quarters of every row and DB in the inner quarters. Every column holds one device through all rows, because its gate poly runs through them, and both devices fill point-symmetric slots, so both centroids lie at the centre of the array. Where DB's two pieces of a row abut, they share their uncontacted inner node, and every other cut is joined in metal. Narrow dummy columns close each row, one Metal1 plate on each side ties the dummy columns of all rows to the ring, dummy rows with their own shorted poly lie above and below, and a closed tap ring of the kit's ntap1 (PMOS) or ptap1 (NMOS) PCell surrounds the array. The gates have a Metal1 bus each above the top row.
 
 | Cell | Device | Unit | Units a device | W/L | Gate area a device | Array |
 |---|---|---|---|---|---|---|
