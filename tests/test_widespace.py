@@ -23,6 +23,10 @@ KIT_RULES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs
 # IHP SG13G2 layers
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
 ACTIV = (1, 0)
 
 
@@ -82,6 +86,14 @@ LINE_CASES = {
     "Metal2 at the space": (dict(width=0.4, space=0.24, layer=METAL2), None),
     "Metal2 just under the space": (dict(width=0.4, space=0.235, layer=METAL2), "M2.e 1 place under 0.24 um"),
     "Metal2 at the width": (dict(width=0.39, space=0.235, layer=METAL2), None),
+    "Metal2 very wide just under the space": (dict(width=10.01, space=0.59, run=10.01, layer=METAL2),
+                                              "M2.f 1 place under 0.6 um"),
+    "Metal3 just under the space": (dict(width=0.4, space=0.235, layer=METAL3), "M3.e 1 place under 0.24 um"),
+    "Metal4 just under the space": (dict(width=0.4, space=0.235, layer=METAL4), "M4.e 1 place under 0.24 um"),
+    "Metal5 just under the space": (dict(width=0.4, space=0.235, layer=METAL5), "M5.e 1 place under 0.24 um"),
+    "TopMetal2 at the space": (dict(width=5.01, space=5.0, run=50.01, layer=TOPMETAL2), None),
+    "TopMetal2 just under the space": (dict(width=5.01, space=4.99, run=50.01, layer=TOPMETAL2),
+                                       "TM2.bR 1 place under 5 um"),
 }
 
 
