@@ -70,7 +70,7 @@ def assert_fail(code, output, cell, reason):
     assert_failed(code, output, f"widespace FAIL {cell}: ", reason)
 
 
-# Metal1, M1.e
+# Line pairs
 
 # Two lines each side of each limit, and the reason expected or None for a pass
 LINE_CASES = {
@@ -121,7 +121,7 @@ def test_run_is_the_overlap_of_offset_lines(tmp_path, offset, fails):
 
 
 def test_notch_inside_one_polygon_fails(tmp_path):
-    # Two wide fingers joined by a spine, as a comb of tie plates is drawn
+    # Draw two wide fingers joined by a spine, all one polygon
     path = write_layout(tmp_path / "comb.gds", [
         (METAL1, (0, 0, 1.5, 0.86)),
         (METAL1, (0, 1.04, 1.5, 1.96)),

@@ -61,6 +61,6 @@ The project is signed off by `signoff run signoff/primitives.toml`. Only a run w
 
 ## Known issues
 
-The sign-off's DRC runs the kit's KLayout deck, whose rules for the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) measure only between two polygons. Those rules do not measure the space between two parts of one polygon, so a 0.18 um notch between two wide fingers of one net passes the deck, where M1.e asks 0.22 um. The project's wide-line space check measures both and runs in `make test`, and the planted fault dummy_plate_per_row shows that it catches such a notch. The row widespace:kit_deck in signoff/pending keeps this open.
+The sign-off's DRC runs the kit's KLayout deck, whose rules for the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) measure only between two polygons. Those rules do not measure the space between two parts of one polygon. `signoff run signoff/primitives.toml --only drc` on the layouts of commit 429b16f passed 0.18 um notches between wide fingers of the ring's net in 21 cells, where M1.e asks 0.22 um. The project's wide-line space check measures both and runs in `make test`, and the planted fault dummy_plate_per_row shows that it catches such a notch. The row widespace:kit_deck in signoff/pending keeps this open.
 
 No known rule break stands open in the cells. When a layout breaks a kit rule or a project limit that the sign-off does not show, and it can't be mended, it is listed here by its sign-off name (such as primitives:drc:mirror_n1/M1.e) with its figure.
